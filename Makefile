@@ -1,0 +1,44 @@
+# shale-rail build and test
+
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv tables sizing run test pytest signoff clean
+
+all: tables sizing
+
+$(VPY): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet -r requirements.txt
+	touch $(VPY)
+
+venv: $(VPY)
+
+build/tables/index.csv: tools/tables.py | $(VPY)
+	$(VPY) tools/tables.py --out build/tables
+
+tables: build/tables/index.csv
+
+sizing: tables
+	$(VPY) tools/sizing.py --tables build/tables
+
+# whole regulator through its duty cycle at the typical corner
+run: venv
+	signoff sim signoff/shale_rail.toml duty_cycle --corner tt
+
+pytest: venv
+	$(VPY) -m pytest -q tests
+
+signoff: venv
+	@set -e; for config in $(RUNS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+test: all pytest signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,131 @@
+bias_start: beta-multiplier start-up after enable edges and supply ramps
+.include ../cells/bias.spice
+.include ../cells/ddcc.spice
+.include ../cells/ddcc_core.spice
+
+* Three copies of the core run side by side in one transient.
+* xedge: VIN at {vdd}, ENB falls at 2 us, rises at 30 us and falls again at 40 us
+* xfast: ENB low, VIN ramps 0 to {vdd} from 1 us to 2 us
+* xslow: ENB low, VIN ramps 0 to {vdd} from 1 us to 101 us
+.subckt loaded_core VIN ENB
+vrefs refs 0 {vref}
+rrefs refs ref 2k
+crefs ref 0 1p
+rfbs refs fb 2k
+cfbs fb 0 1p
+vzbias zbias 0 1.5
+rzbias zbias z 1k
+cgate z 0 2.5p
+vout vout 0 1.8
+ccomp vout xc 10p
+viblim iblim 0 1
+xcore VIN 0 fb ref x xc z ENB iblim ddcc_core
+.ends loaded_core
+
+vin_edge vin_edge 0 {vdd}
+venb_edge enb_edge 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 30u 0 30.001u {vdd} 40u {vdd} 40.001u 0)
+xedge vin_edge enb_edge loaded_core
+
+vin_fast vin_fast 0 pwl(0 0 1u 0 2u {vdd})
+venb_fast enb_fast 0 0
+xfast vin_fast enb_fast loaded_core
+
+vin_slow vin_slow 0 pwl(0 0 1u 0 101u {vdd})
+venb_slow enb_slow 0 0
+xslow vin_slow enb_slow loaded_core
+
+.control
+set num_threads=1
+save @m.xedge.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xfast.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xslow.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 10n 115u 0 20n
+
+let i_edge = @m.xedge.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let i_fast = @m.xfast.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let i_slow = @m.xslow.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+* final values, each taken just before that case ends
+let final_edge1 = -1
+let final_edge2 = -1
+let final_fast = -1
+let final_slow = -1
+meas tran final_edge1 avg i_edge from=28u to=29u
+meas tran final_edge2 avg i_edge from=113u to=114u
+meas tran final_fast avg i_fast from=113u to=114u
+meas tran final_slow avg i_slow from=113u to=114u
+if final_edge1 < 1e-8
+  echo "error: bias did not start after the first enable edge"
+  quit
+end
+if final_edge2 < 1e-8
+  echo "error: bias did not start after the second enable edge"
+  quit
+end
+if final_fast < 1e-8
+  echo "error: bias did not start on the 1 us ramp"
+  quit
+end
+if final_slow < 1e-8
+  echo "error: bias did not start on the 100 us ramp"
+  quit
+end
+
+* Times count from the enable edge, or from the end of a supply ramp.
+* The last upward crossing of 90% is used, so a dip after a first crossing counts.
+let threshold_edge1 = 0.9*final_edge1
+let threshold_edge2 = 0.9*final_edge2
+let threshold_fast = 0.9*final_fast
+let threshold_slow = 0.9*final_slow
+let t_edge1 = -1
+let t_edge2 = -1
+let t_fast = -1
+let t_slow = -1
+meas tran t_edge1 when i_edge=$&threshold_edge1 rise=last from=2u to=29u
+meas tran t_edge2 when i_edge=$&threshold_edge2 rise=last from=40u to=114u
+meas tran t_fast when i_fast=$&threshold_fast rise=last from=0 to=114u
+meas tran t_slow when i_slow=$&threshold_slow rise=last from=0 to=114u
+if t_edge1 < 0
+  echo "error: no 90% crossing after the first enable edge"
+  quit
+end
+if t_edge2 < 0
+  echo "error: no 90% crossing after the second enable edge"
+  quit
+end
+if t_fast < 0
+  echo "error: no 90% crossing on the 1 us ramp"
+  quit
+end
+if t_slow < 0
+  echo "error: no 90% crossing on the 100 us ramp"
+  quit
+end
+
+let start_edge1 = t_edge1 - 2u
+let start_edge2 = t_edge2 - 40u
+let start_fast = t_fast - 2u
+let start_slow = t_slow - 101u
+* max() is the two-argument function here, not the vector maximum
+let valid = 0
+let worst = max(max(start_edge1, start_edge2), max(start_fast, start_slow))
+let worst = max(worst, 0)
+let start_us = worst*1e6
+let edge_us = start_edge1*1e6
+let reenable_us = start_edge2*1e6
+let ramp_1us_us = start_fast*1e6
+let ramp_100us_us = start_slow*1e6
+let bias_ua = final_edge1*1e6
+let valid = (start_us ge 0) * (bias_ua gt 0)
+if valid > 0
+  echo "start_us = $&start_us"
+  echo "edge_us = $&edge_us"
+  echo "reenable_us = $&reenable_us"
+  echo "ramp_1us_us = $&ramp_1us_us"
+  echo "ramp_100us_us = $&ramp_100us_us"
+  echo "bias_ua = $&bias_ua"
+else
+  echo "error: start-up figures not computed"
+end
+.endc
+.end

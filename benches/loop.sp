@@ -1,0 +1,75 @@
+shale-rail regulation loop by Tian's method, cut at VG and at FB
+.include ../cells/ddcc_core.spice
+.include ../cells/pass_array.spice
+.include ../cells/divider.spice
+.include ../cells/enable.spice
+.include fixture.spice
+
+* the top level wired by hand, with a probe in VG and one in FB
+xcore vin 0 fb_core ref x xc vg_core enb iblim ddcc_core
+xpass vin vg vout repl pass_array
+xdiv vout fb_div 0 divider
+xen vin 0 en enb vg repl vout iblim enable
+xcc xc vout sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+cwire_vg vg 0 0.3p
+cwire_vout vout 0 0.5p
+
+* probes: voltage source from the driving side, current into the loaded side
+vvg vg_core vg dc 0 ac 0
+ivg 0 vg dc 0 ac 0
+vfb fb_div fb_core dc 0 ac 0
+ifb 0 fb_core dc 0 ac 0
+
+vin vin 0 {vdd}
+ven en 0 1.8
+viset iset 0 dc {iload * 1000}
+xload vout iset softload
+xref ref refsource
+xcl vout loadcap
+
+.control
+set num_threads=1
+
+op
+let vout_dc = v(vout)
+echo "vout_v = $&vout_dc"
+alter vvg ac = 1
+ac dec 40 1k 1g
+write loop_vg_v.raw v(vg) i(vvg)
+alter vvg ac = 0
+alter ivg ac = 1
+ac dec 40 1k 1g
+write loop_vg_i.raw v(vg) i(vvg)
+alter ivg ac = 0
+alter vfb ac = 1
+ac dec 40 1k 1g
+write loop_fb_v.raw v(fb_core) i(vfb)
+alter vfb ac = 0
+alter ifb ac = 1
+ac dec 40 1k 1g
+write loop_fb_i.raw v(fb_core) i(vfb)
+alter ifb ac = 0
+
+* again with the divider as the only load
+alter viset dc = 0
+op
+let vout_dc = v(vout)
+echo "vout_0ma_v = $&vout_dc"
+alter vvg ac = 1
+ac dec 40 1k 1g
+write loop_vg_0ma_v.raw v(vg) i(vvg)
+alter vvg ac = 0
+alter ivg ac = 1
+ac dec 40 1k 1g
+write loop_vg_0ma_i.raw v(vg) i(vvg)
+alter ivg ac = 0
+alter vfb ac = 1
+ac dec 40 1k 1g
+write loop_fb_0ma_v.raw v(fb_core) i(vfb)
+alter vfb ac = 0
+alter ifb ac = 1
+ac dec 40 1k 1g
+write loop_fb_0ma_i.raw v(fb_core) i(vfb)
+alter ifb ac = 0
+.endc
+.end

@@ -1,0 +1,9 @@
+* ddcc_core: the DDCC error amplifier with its bias, the layout core
+
+.include bias.spice
+.include ddcc.spice
+
+.subckt ddcc_core VIN GND FB REF X XC Z ENB IBLIM
+xbias VIN GND ENB ENA PB PC NB NL NC IBLIM bias
+xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC ddcc
+.ends ddcc_core

@@ -1,0 +1,73 @@
+* shale-rail enable, VG pull-up and replica-sensed inrush limit
+
+.subckt enable VIN GND EN ENB VG REPL VOUT IBLIM
+
+* EN input stage
+* three long devices in series keep the pull-up near 0.5 uA at ff_hot
+xenpull1 en_stage GND pull1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenpull2 pull1 GND pull2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenpull3 pull2 GND VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenin en_stage EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* buffers
+xinv1p en_on en_stage VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1n en_on en_stage GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sized for the core's power-down gates
+xinv2p ENB en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xinv2n ENB en_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* VG pull-up switch
+xvgoff VG en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* limit bias, 1.25 uA a unit from IBLIM
+* Long units, because the copies see up to 3 V more Vsd than the diode at VOUT = 0.
+xbias1 IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias2 IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias3 IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias4 IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink reference, two units
+xsinkref1 sink_gate IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkref2 sink_gate IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* level shift, one unit
+xshift level_gate IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* trip current, three units
+xtrip1 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrip2 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrip3 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica return to VOUT
+* The sink copies 11 times the 2.5 uA reference and stays in triode below that, so REPL
+* sits within tens of mV of VOUT at 10 mA. Above it the excess flows in xsense.
+xsinkdiode sink_gate sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink0 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink1 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink2 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink3 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink4 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink5 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink6 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink7 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink8 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink9 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink10 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 kOhm keeps the limit loop damped (20 kOhm rang)
+xsense REPL VOUT GND sky130_fd_pr__res_high_po w=0.69 l=19
+
+* trip detector, REPL against VOUT
+xshiftdiode level_gate level_gate REPL GND sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtripin trip_drain level_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A native switch opens this path when disabled, because xtripin conducts at zero Vgs.
+* A PMOS here would not turn on with the limit node near 1 V at ss_cold.
+xtripsw limit en_on trip_drain GND sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* excess current onto VG, gain 12
+xpulldiode limit limit VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpullup VG limit VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=54.96 ps=54.96
+
+* power-down ties
+xbiasoff IBLIM en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimitoff limit en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkoff sink_gate ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshiftoff level_gate ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends enable
