@@ -2,11 +2,9 @@ shale-rail output accuracy over load, line and load regulation
 .include ../cells/ldo.spice
 .include fixture.spice
 
-* load swept 0 to 10 mA at vdd, then the supply swept 2.1 to 3.3 V at 1 mA
-vin vin 0 pwl(0 {vdd} 40u {vdd} 41u 2.1 46u 2.1 56u 3.3 61u 3.3)
-ven en_drive 0 pwl(0 0 1u 0 1.001u 1.8)
-ren en_drive en 1k
-viset iset 0 pwl(0 0 10u 0 35u 10 40u 10 41u 1)
+vin vin 0 {vdd}
+ven en 0 1.8
+viset iset 0 0
 xload vout iset softload
 xref ref refsource
 xcl vout loadcap
@@ -14,8 +12,27 @@ xdut vin vout 0 ref en ldo
 
 .control
 set num_threads=1
-save v(vout) v(vin)
-tran 10n 61u 0 50n
-write line_load.raw v(vout) v(vin)
+save v(vout)
+
+* load 0 to 10 mA at vdd
+dc viset 0 10.5 0.5
+meas dc vmax max v(vout) from=0 to=10
+meas dc vmin min v(vout) from=0 to=10
+meas dc v_no_load find v(vout) at=0
+meas dc v_full_load find v(vout) at=10
+let error_high = abs(vmax - 1.8)
+let error_low = abs(vmin - 1.8)
+let error_pct = 100 * max(error_high, error_low) / 1.8
+let load_reg = 1e3 * (v_no_load - v_full_load) / 10
+echo "vout_error_pct = $&error_pct"
+echo "load_reg_mv_per_ma = $&load_reg"
+
+* supply 2.1 to 3.3 V at 1 mA
+alter viset dc = 1
+dc vin 2.1 3.4 0.3
+meas dc v_low_line find v(vout) at=2.1
+meas dc v_high_line find v(vout) at=3.3
+let line_reg = 1e3 * (v_high_line - v_low_line) / 1.2
+echo "line_reg_mv_per_v = $&line_reg"
 .endc
 .end
