@@ -10,8 +10,8 @@ xcore vin 0 fb_core ref x xc vg_core enb iblim ddcc_core
 xpass vin vg vout repl pass_array
 xdiv vout fb_div 0 divider
 xen vin 0 en enb vg repl vout iblim enable
-xcc xc vout sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xcd vg vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcc xc vout sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+xcd vg vout sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 cwire_vg vg 0 0.3p
 cwire_vout vout 0 0.5p
 

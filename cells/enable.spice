@@ -1,4 +1,4 @@
-* shale-rail enable, VG pull-up and replica-sensed inrush limit
+* shale-rail enable, VG pull-up, replica-sensed inrush limit and VG clamp
 
 .subckt enable VIN GND EN ENB VG REPL VOUT IBLIM
 
@@ -64,10 +64,35 @@ xtripsw limit en_on trip_drain GND sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 a
 xpulldiode limit limit VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpullup VG limit VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=54.96 ps=54.96
 
+* VG clamp bias, half a unit from IBLIM
+xclampsrc clamp_bias IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampdiode clamp_bias clamp_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clamp level, two diodes under VIN
+* The replica is a tenth of the pass array at 2 nA a finger, so clamp_level is the VG at
+* which the pass carries about 2 uA. The pass sees more drain voltage than the diode at
+* high VIN, so at ff_hot the level sits only about 35 mV above the no-load VG.
+xclamprep clamp_level clamp_level VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=100 ad=34.8 as=34.8 pd=178 ps=178
+xclampshift clamp_gate clamp_gate clamp_level clamp_level sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclamptail clamp_gate clamp_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the bias
+
+* clamp sense, three times the shift device at three times its current
+* It passes more than the threshold sink once VG rises past clamp_level. Long channels
+* here, because at l=0.5 the sense device's larger drain voltage moved the level by 50 mV.
+xclampsense clamp_sense clamp_gate VG VG sky130_fd_pr__pfet_g5v0d10v5 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xclampthresh clamp_sense clamp_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold, full bias
+
+* excess onto VG, gain 40
+xclampmirror clamp_sense clamp_sense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsink VG clamp_sense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * power-down ties
 xbiasoff IBLIM en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlimitoff limit en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkoff sink_gate ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshiftoff level_gate ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampbiasoff clamp_bias ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampgateoff clamp_gate en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsenseoff clamp_sense ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends enable

@@ -11,10 +11,10 @@ xdiv VOUT FB GND divider
 xen VIN GND EN ENB VG REPL VOUT IBLIM enable
 
 * current-buffer compensation, bottom plate on VOUT
-xcc XC VOUT sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF
+xcc XC VOUT sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5 $ 15 pF
 
 * direct path keeps the local loop first order at its crossing
-xcd VG VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xcd VG VOUT sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF
 
 * estimated wiring
 cwire_vg VG GND 0.3p

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before transistor work: once by three independent
+readers of the requirements and the plan, and again by a second reading of the
+fixed plan. Both reviews worked by hand. The table keeps each finding with the run
+that now covers it. Figures are from the schematic at the corner named, from the
+sign-off run quoted in the README unless another command is given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 30 8 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure now
+   * - 1
+     - Cc into X is positive feedback
+     - Any corner and load: X follows the tap, so Cc current at X has the opposite
+       sign to the RGM current and drives VG the wrong way.
+     - critical
+     - Cc runs from VOUT into XC, the source of the Z pull-copy cascode.
+     - loop (phase_margin, both cuts), startup, load_step. Smallest margin
+       %PM_ALL%; start-up %SETTLE_TT% at tt.
+   * - 2
+     - Loop measured at the wrong node, fast local loop
+     - Breaking at FB leaves the local VOUT, Cc, XC, VG loop closed and unseen.
+     - major
+     - Tian's method at VG and at FB, smallest margin over every crossing; NC bypass,
+       16 uA XC bias and a 1 pF VOUT-to-VG capacitor keep the local loop at 45 degrees.
+     - loop at every load and corner, VG cut: %PM_VG%.
+   * - 3
+     - Input-pair stack breaks the headroom rule
+     - ss, -40 C, 2.1 V: a PMOS mirror diode above a native pair needs 2.02 V.
+     - major
+     - Native pairs fold into PMOS sources and a native low-side mirror.
+     - headroom (amp_headroom) at ss_cold: %HEADROOM%; dropout %DROPOUT%.
+   * - 4
+     - Core offset budget leaves out two terms
+     - Loads and the X stage against its Z copies add 17 and 28.6 mV um.
+     - major
+     - 50 um2 per matched device, loads in strong inversion, low X-stage current.
+     - vout_accuracy_mismatch (30 samples): %MISMATCH%. The core_offset bench comes
+       with the layout.
+   * - 5
+     - No-load margin too thin
+     - ff_hot with the divider alone: output pole near the unity-gain frequency.
+     - major
+     - Cc of 10 pF; the 0 mA margin is printed by the loop bench.
+     - loop, phase_margin_0ma_deg: %PM_0MA%.
+   * - 6
+     - Undershoot budget does not add up
+     - tt, 0 to 10 mA in 100 ns: the gate must move about 0.55 V.
+     - major
+     - Cc/Cg raised (10 pF against a 1.2 mm pass device of about 1.6 pF).
+     - load_step, undershoot: %UNDERSHOOT%.
+   * - 7
+     - Line and load error exceed their budget
+     - VG tracks VIN, so line change lands on uncascoded Z copies.
+     - major
+     - X push and both Z copies cascoded.
+     - line_load at 2.1 and 3.3 V: %ACCURACY%; line and load regulation printed.
+   * - 8
+     - Power-down leaves gates floating
+     - EN low, 3.3 V, ff, 85 C: an undriven push gate feeds X, RGM and REF.
+     - major
+     - ENB drives every gate to its rail and opens the native sources.
+     - power_down at ff_hot: %POWER_DOWN%.
+   * - 9
+     - Enable disturbs the shared reference
+     - Every enable: X driven low pulls 40 uA through the 2 kOhm reference source.
+     - minor
+     - X clamped within 0.4 V of REF by push and pull current limiters.
+     - startup prints ref_sag_mv: %REF_SAG%.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36 30
+
+   * - #
+     - Case
+     - Result
+     - Fix or reason
+     - Test or run, figure now
+   * - 1
+     - The XC pole near gm/Cc leaves the local loop short of margin under load.
+     - held: 27.5 degrees at 3 mA, tt, with Cc alone.
+     - 1 pF from VOUT to VG, NC bypass and 16 uA XC bias (see doc/failures.md).
+     - loop, VG cut: %PM_VG%.
+   * - 2
+     - A break at VG alone cannot see the regulation loop's own margin.
+     - held as a gap in the bench.
+     - The loop bench also cuts at FB with Cc closed; phase_margin is the smaller.
+     - loop, FB cut: %PM_FB%.
+   * - 3
+     - A second load step soon after a release can exceed the undershoot limit.
+     - held: 266 mV at tt before the VG clamp.
+     - %CLAMP_FIX%
+     - load_step repeats the step 0.2, 0.5, 1, 2 and 3 us after each release and
+       reports the worst: %UNDERSHOOT_REPEAT%.
+   * - 4
+     - Signed error figures with only an upper limit let large negative errors pass.
+     - held for the plan's wording.
+     - vout_error_pct and every error figure are printed as magnitudes; the core_offset
+       bench (with the layout) must print a magnitude too.
+     - line_load and duty_cycle take abs() of the error.
+   * - 5
+     - No bench makes the inrush limit act.
+     - held.
+     - The inrush bench overloads VOUT held at 0, 0.6, 1.2 and 1.7 V; project rows
+       hold the limit between 20 and 60 mA and its ripple under 5%.
+     - inrush: %INRUSH%.
+   * - 6
+     - Judging headroom by offset alone misses a collapsing bias stack.
+     - partly held.
+     - The headroom bench also requires every watched branch to keep 90% of its 3.3 V
+       current and a nulled Z current. The X stage is watched through its translinear
+       ratio because its current follows VIN by design; that exception stays open.
+     - headroom at ss_cold: %HEADROOM%.

@@ -1,0 +1,95 @@
+# Design failures
+
+Each entry names what failed, why, and what was done about it. Figures come from
+`signoff sim signoff/shale_rail.toml BENCH --corner CORNER` on the schematic unless
+another run is named.
+
+## Error amplifier core
+
+**Resistor lengths six times the first estimate.** The first sizing took res_high_po
+at 2 kOhm per square. The kit's res_high_po is about 325 Ohm per square (a w=0.35 l=10
+unit reads 10.9 kOhm), so R_ref and R_LS became 1500 um long and the divider units
+were sized from simulation instead of the estimate.
+
+**24 mV offset at tt.** Mirrors built from devices of mixed width gave wrong ratios (a
+W=50 "10 uA" source gave 6.8 uA), which left 2.4 uA of Z current at FB = REF. The
+mirrors were rebuilt from identical unit devices, and the XC sink now takes its gate
+from a cascoded copy of one source unit.
+
+**3.5% mismatch between the XC source and sink.** The PMOS source units sat at the
+edge of saturation, 0.175 V below VIN. The PC cascode diode was lengthened from 8 to
+16 um. The cost is a Z swing that stops about 0.45 V below VIN.
+
+**X follower crossing at 1.55 MHz.** The target is three times the regulation loop's
+0.8 MHz. The tails went from 1 to 2 uA, and the push, pull and copy devices were cut
+from 98 to 50 um2. The x_loop bench now reads 4.6 MHz and 59 degrees at tt.
+
+**-5.1 mV systematic offset at ff_hot.** The native low-side mirror's output
+conductance gave a 6% current error. The mirror was cascoded with natives, and the
+offset fell to -0.5 mV.
+
+**Cascode gate dragged by XC.** In the first whole-regulator load step, VG moved about
+as far as VOUT, not Cc/Cg times as far, and the undershoot was 211 mV at tt. The Cgs of
+the Z pull cascode coupled each XC movement onto its soft gate bias NC, so its Vgs
+barely changed. A 2 pF cap_mim_m3_1 from NC to ground holds the gate, and the first-step
+undershoot fell to 140 mV. A 5 pF bypass slowed the bias start so much that the
+start-up overshot by 66%, so 2 pF was kept.
+
+**Widening the Z pull cascode made it worse.** Before the NC bypass existed, a W=560
+and a W=1120 cascode raised the undershoot to 247 and 276 mV. The larger Cgs coupled
+more of XC onto NC. This pointed to the bias node, as above.
+
+**X-stage quiescent current follows VIN.** With the level shift of the translinear
+loop, I_LS = (VIN - Vsg - Vgs)/R, so the X-stage current at the lowest working supply is
+34% (tt) and 20% (ss_cold) of its 3.3 V value. The headroom bench watches the X stage
+through its translinear ratio (push/I_LS) and the Z copies through their copy ratio.
+This remains open (see signoff/pending).
+
+## Pass array, divider and enable
+
+**Enable pull-up too long for the model.** The PMOS model has no bin above L = 20.2 um,
+so an L=40 weak pull-up would not load. Three L=20 devices are placed in series.
+
+**Inrush limit tripping early.** Short native sinks on the replica return sat in strong
+inversion with no knee. Wider sinks and a 10 kOhm resistor in parallel fixed it.
+
+**Limit ran to 53 mA at tt with VOUT at 1.7 V.** The level shift ran out of headroom.
+A shorter level-shift pair and a wider diode on the limit node fixed it.
+
+**Native leakage broke power-down.** A W=2 native leaks 0.32 uA at zero Vgs at ff_hot,
+and a PMOS cut-off switch would not turn on at ss_cold. The switch is now a native gated
+by en_on, and every native gate is grounded when disabled.
+
+**Limit loop ringing near 30 MHz.** A 20 kOhm sense resistor gave a damping of about
+0.3. The sense resistor was cut to 10 kOhm with a smaller level-shift pair.
+
+**Limit at 52 mA at ff_hot with VOUT at 0 V.** The IBLIM copies with L=2 gained 50% at
+low VOUT. They were lengthened to L=8, and the replica sinks went from 8 to 11 units so
+that ss_cold still reaches 20 mA.
+
+## Whole regulator
+
+**DC operating point found the regulator off.** With an ideal 10 mA sink as the load,
+the .op solution had VOUT at -1.08 V, the inrush limit tripped and VG at VIN. The
+benches now load the output with a current that fades out below 0.2 V (softload in
+benches/fixture.spice), and the loop and psrr benches find the regulating point.
+
+**Local loop margin of 28 degrees (loop bench, VG cut).** The Cc path reaches VG
+through the XC cascode, whose source impedance puts a pole near gm/Cc, about 5 MHz
+with 10 uA. The local loop crosses above that pole at most loads. Three changes were
+tried in turn, each with the loop and load_step benches at tt:
+
+| Attempt | Smallest margin 0.1 to 10 mA | First-step undershoot |
+|---|---|---|
+| Cc 10 pF alone | 27.5 deg | 211 mV |
+| Cd of 1 pF VOUT to VG, Cc 10 pF | 42 deg | 231 mV |
+| NC bypass, 16 uA XC bias (11 units), Cd 1 pF, pass 1.2 mm | 47.3 deg | 147 mV |
+
+Cd makes the local loop first order at its crossing but adds to the gate capacitance,
+so each picofarad costs about 15 mV of undershoot. Cc of 12.5 and 15 pF improved the
+undershoot (137 and 131 mV at tt) but dropped the 1 mA margin to 43 and 39 degrees.
+
+**Line-load bench read 1.4% from the start-up.** The first bench ramped the load in a
+transient right after start-up, so the no-load start-up tail and the ramp's first
+microsecond were read as accuracy. The bench is now a DC sweep of load and of supply,
+which is what the accuracy row states.
