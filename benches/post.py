@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from shale_meas import loop, wave  # noqa: E402
+from shale_meas.cli import print_figures  # noqa: E402
 from shale_meas.raw import RawFileError, find_plot, read_raw  # noqa: E402
 
 VOUT_TARGET = 1.8
@@ -149,13 +150,7 @@ def main():
     except (RawFileError, wave.MeasureError, OSError, ValueError, KeyError) as error:
         print(f"post: {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        if not np.isfinite(value):
-            print(f"post: {args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, context=f"post: {args.bench}")
 
 
 if __name__ == "__main__":

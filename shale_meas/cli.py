@@ -157,10 +157,15 @@ def main(argv=None):
     except (RawFileError, wave.MeasureError, OSError, ValueError) as error:
         print(f"shale_meas: error: {error}", file=sys.stderr)
         return 1
+    return print_figures(figures, args.prefix, "shale_meas: error")
+
+
+def print_figures(figures, prefix="", context="error"):
+    """Print 'name = value' lines, or nothing and 1 if any value is not finite."""
     for name, value in figures:
         if not np.isfinite(value):
-            print(f"shale_meas: error: {name} is not finite", file=sys.stderr)
+            print(f"{context}: {name} is not finite", file=sys.stderr)
             return 1
     for name, value in figures:
-        print(f"{args.prefix}{name} = {value:.6g}")
+        print(f"{prefix}{name} = {value:.6g}")
     return 0
