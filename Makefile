@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables sizing run test pytest signoff clean
+.PHONY: all venv tables sizing run test pytest signoff plots clean
 
 all: tables sizing
 
@@ -42,3 +42,7 @@ test: all pytest signoff
 
 clean:
 	rm -rf build spec
+
+# README plots from the last sign-off run
+plots: venv
+	$(VPY) tools/plots.py build/signoff/shale_rail/spec doc

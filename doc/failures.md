@@ -93,3 +93,25 @@ undershoot (137 and 131 mV at tt) but dropped the 1 mA margin to 43 and 39 degre
 transient right after start-up, so the no-load start-up tail and the ramp's first
 microsecond were read as accuracy. The bench is now a DC sweep of load and of supply,
 which is what the accuracy row states.
+
+**Repeated load step after a release (undershoot row).** After a 10 mA release VOUT
+overshoots, Z drives VG to VIN and only the divider discharges the output, so a step
+0.2 to 3 us later must first bring VG back. The load_step bench repeats the step at
+those delays and takes the worst. Attempts so far, with load_step at the three corners:
+
+| Attempt | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1. NC bypass, 16 uA XC bias, Cd 1 pF, Cc 10 pF (first step / worst) | 147 / 266 mV | 140 / 326 mV | 176 / 193 mV |
+| 2. VG clamp in the enable block, about 60 mV above the no-load VG at tt | 148 / 155 mV | 142 / 150 mV | 178 / 183 mV |
+| 3. Cc 15 pF with Cd 1.5 pF | 142 / 141 mV | 123 / 128 mV | 164 / 166 mV |
+
+A 1.0 mm pass array in place of 1.2 mm gave 163 mV at ff_hot and raised the dropout to
+159 mV, so it was not kept. The ff_hot first step is the limit now. At 85 C the no-load
+pass current is partly replaced by current the enable block pushes into VOUT, so VG
+rests near the clamp and must travel further. The row stays in signoff/pending.
+
+**Start-up overshoot at ff_hot.** With Cc of 10 pF the output slewed at about 6 V/us
+and overshot by 11.4% (15.4% with the first VG clamp). Cc of 15 pF slows the slew to
+the current that the Z pull copy can sink through Cc and brings the overshoot to 1.1%.
+The cost is a slower start at ss_cold, 2.94 us against the 3 us row, where the plan
+expected under 2 us.
