@@ -19,26 +19,23 @@ xinv2n ENB en_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 
 * VG pull-up switch
 xvgoff VG en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* limit bias, 1.25 uA a unit from IBLIM
+* limit bias, 1.2 uA a unit from IBLIM
 * Long units, because the copies see up to 3 V more Vsd than the diode at VOUT = 0.
 xbias1 IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias2 IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias3 IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias4 IBLIM IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sink reference, two units
-xsinkref1 sink_gate IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkref2 sink_gate IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* level shift, one unit
-xshift level_gate IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* trip current, three units
-xtrip1 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrip2 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrip3 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkref sink_gate IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit
+xshift level_gate IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
+xtrip1 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three quarter units
+xtrip2 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrip3 limit IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsrc clamp_bias IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
 
 * replica return to VOUT
-* The sink copies 11 times the 2.5 uA reference and stays in triode below that, so REPL
+* The sink copies 45 times the 0.6 uA reference and stays in triode below that, so REPL
 * sits within tens of mV of VOUT at 10 mA. Above it the excess flows in xsense.
-xsinkdiode sink_gate sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsinkdiode sink_gate sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of a sink
 xsink0 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsink1 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsink2 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -48,8 +45,6 @@ xsink5 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.
 xsink6 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsink7 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsink8 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink9 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink10 REPL sink_gate VOUT GND sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 10 kOhm keeps the limit loop damped (20 kOhm rang)
 xsense REPL VOUT GND sky130_fd_pr__res_high_po w=0.69 l=19
 
@@ -64,27 +59,28 @@ xtripsw limit en_on trip_drain GND sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 a
 xpulldiode limit limit VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpullup VG limit VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=54.96 ps=54.96
 
-* VG clamp bias, half a unit from IBLIM
-xclampsrc clamp_bias IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VG clamp bias and threshold, 0.3 uA
 xclampdiode clamp_bias clamp_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamplevelsink clamp_level clamp_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the bias
+xclamptail clamp_tail clamp_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full bias
+xclampthresh clamp_sense IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail
 
-* clamp level, two diodes under VIN
-* The replica is a tenth of the pass array at 2 nA a finger, so clamp_level is the VG at
-* which the pass carries about 2 uA. The pass sees more drain voltage than the diode at
-* high VIN, so at ff_hot the level sits only about 35 mV above the no-load VG.
+* clamp level, a tenth of the pass array at 0.15 uA
+* clamp_level is the VG at which the pass carries about 1.5 uA, read at the diode's drain
+* voltage. At ff_hot it sits about 60 mV above the no-load VG.
 xclamprep clamp_level clamp_level VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=100 ad=34.8 as=34.8 pd=178 ps=178
-xclampshift clamp_gate clamp_gate clamp_level clamp_level sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xclamptail clamp_gate clamp_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the bias
 
-* clamp sense, three times the shift device at three times its current
-* It passes more than the threshold sink once VG rises past clamp_level. Long channels
-* here, because at l=0.5 the sense device's larger drain voltage moved the level by 50 mV.
-xclampsense clamp_sense clamp_gate VG VG sky130_fd_pr__pfet_g5v0d10v5 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xclampthresh clamp_sense clamp_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold, full bias
+* clamp comparator, VG on a gate
+* The VG half passes more than the threshold source only once VG rises past clamp_level;
+* below that the source holds clamp_sense at VIN and nothing reaches VG.
+xclampin clamp_sense VG clamp_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclampref VIN clamp_level clamp_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclampexcess clamp_sense clamp_sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* excess onto VG, gain 40
-xclampmirror clamp_sense clamp_sense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampsink VG clamp_sense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* excess onto VG, gain 80
+xclampcopy clamp_pull clamp_sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampmirror clamp_pull clamp_pull GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsink VG clamp_pull GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * power-down ties
 xbiasoff IBLIM en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,7 +88,7 @@ xlimitoff limit en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xsinkoff sink_gate ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshiftoff level_gate ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampbiasoff clamp_bias ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampgateoff clamp_gate en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampsenseoff clamp_sense ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsenseoff clamp_sense en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamppulloff clamp_pull ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends enable
