@@ -33,7 +33,7 @@ First review
      - Breaking at FB leaves the local VOUT, Cc, XC, VG loop closed and unseen.
      - major
      - Tian's method at VG and at FB, smallest margin over every crossing; NC bypass,
-       16 uA XC bias and a 1 pF VOUT-to-VG capacitor keep the local loop at 45 degrees.
+       16 uA XC bias and a 1.5 pF VOUT-to-VG capacitor keep the local loop at 45 degrees.
      - loop at every load and corner, VG cut: %PM_VG%.
    * - 3
      - Input-pair stack breaks the headroom rule
@@ -52,13 +52,13 @@ First review
      - No-load margin too thin
      - ff_hot with the divider alone: output pole near the unity-gain frequency.
      - major
-     - Cc of 10 pF; the 0 mA margin is printed by the loop bench.
+     - Cc of 15 pF; the 0 mA margin is printed by the loop bench.
      - loop, phase_margin_0ma_deg: %PM_0MA%.
    * - 6
      - Undershoot budget does not add up
      - tt, 0 to 10 mA in 100 ns: the gate must move about 0.55 V.
      - major
-     - Cc/Cg raised (10 pF against a 1.2 mm pass device of about 1.6 pF).
+     - Cc/Cg raised (15 pF against a 1.2 mm pass device of about 1.6 pF and Cd of 1.5 pF).
      - load_step, undershoot: %UNDERSHOOT%.
    * - 7
      - Line and load error exceed their budget
@@ -94,7 +94,7 @@ Second review
    * - 1
      - The XC pole near gm/Cc leaves the local loop short of margin under load.
      - held: 27.5 degrees at 3 mA, tt, with Cc alone.
-     - 1 pF from VOUT to VG, NC bypass and 16 uA XC bias (see doc/failures.md).
+     - 1.5 pF from VOUT to VG, NC bypass and 16 uA XC bias (see doc/failures.md).
      - loop, VG cut: %PM_VG%.
    * - 2
      - A break at VG alone cannot see the regulation loop's own margin.
