@@ -27,57 +27,60 @@ First review
      - critical
      - Cc runs from VOUT into XC, the source of the Z pull-copy cascode.
      - loop (phase_margin, both cuts), startup, load_step. Smallest margin
-       %PM_ALL%; start-up %SETTLE_TT% at tt.
+       46.8 deg (ff_hot, 1 mA); start-up 2.15 us at tt (2.90 us at ss_cold, the worst).
    * - 2
      - Loop measured at the wrong node, fast local loop
      - Breaking at FB leaves the local VOUT, Cc, XC, VG loop closed and unseen.
      - major
      - Tian's method at VG and at FB, smallest margin over every crossing; NC bypass,
        16 uA XC bias and a 1.5 pF VOUT-to-VG capacitor keep the local loop at 45 degrees.
-     - loop at every load and corner, VG cut: %PM_VG%.
+     - loop at every load and corner, VG cut: smallest 46.8 deg (ff_hot, 1 mA), 48.0 deg at tt.
    * - 3
      - Input-pair stack breaks the headroom rule
      - ss, -40 C, 2.1 V: a PMOS mirror diode above a native pair needs 2.02 V.
      - major
      - Native pairs fold into PMOS sources and a native low-side mirror.
-     - headroom (amp_headroom) at ss_cold: %HEADROOM%; dropout %DROPOUT%.
+     - headroom (amp_headroom) at ss_cold: 320 mV of margin (stacks hold down to 1.78 V), X-stage translinear
+       ratio 0.23 of its 3.3 V value there; dropout 132.9 mV at 10 mA, ss_cold.
    * - 4
      - Core offset budget leaves out two terms
      - Loads and the X stage against its Z copies add 17 and 28.6 mV um.
      - major
      - 50 um2 per matched device, loads in strong inversion, low X-stage current.
-     - vout_accuracy_mismatch (30 samples): %MISMATCH%. The core_offset bench comes
+     - vout_accuracy_mismatch (30 samples): 2.01% at ff_hot, 3.3 V, sample 13, missed and listed in
+       signoff/pending. The core_offset bench comes
        with the layout.
    * - 5
      - No-load margin too thin
      - ff_hot with the divider alone: output pole near the unity-gain frequency.
      - major
      - Cc of 15 pF; the 0 mA margin is printed by the loop bench.
-     - loop, phase_margin_0ma_deg: %PM_0MA%.
+     - loop, phase_margin_0ma_deg: 54.3 deg (ss_cold), 56.2 deg (tt), 65.8 deg (ff_hot).
    * - 6
      - Undershoot budget does not add up
      - tt, 0 to 10 mA in 100 ns: the gate must move about 0.55 V.
      - major
      - Cc/Cg raised (15 pF against a 1.2 mm pass device of about 1.6 pF and Cd of 1.5 pF).
-     - load_step, undershoot: %UNDERSHOOT%.
+     - load_step, undershoot: 136.0 mV at tt, 121.9 at ss_cold, 152.9 at ff_hot (missed,
+       listed in signoff/pending).
    * - 7
      - Line and load error exceed their budget
      - VG tracks VIN, so line change lands on uncascoded Z copies.
      - major
      - X push and both Z copies cascoded.
-     - line_load at 2.1 and 3.3 V: %ACCURACY%; line and load regulation printed.
+     - line_load at 2.1 and 3.3 V: worst 0.21% (ff_hot, 3.3 V); line and load regulation printed.
    * - 8
      - Power-down leaves gates floating
      - EN low, 3.3 V, ff, 85 C: an undriven push gate feeds X, RGM and REF.
      - major
      - ENB drives every gate to its rail and opens the native sources.
-     - power_down at ff_hot: %POWER_DOWN%.
+     - power_down at ff_hot: 0.041 uA.
    * - 9
      - Enable disturbs the shared reference
      - Every enable: X driven low pulls 40 uA through the 2 kOhm reference source.
      - minor
      - X clamped within 0.4 V of REF by push and pull current limiters.
-     - startup prints ref_sag_mv: %REF_SAG%.
+     - startup prints ref_sag_mv: 19.4 mV at tt (22.1 ss_cold, 14.1 ff_hot).
 
 Second review
 -------------
@@ -95,18 +98,21 @@ Second review
      - The XC pole near gm/Cc leaves the local loop short of margin under load.
      - held: 27.5 degrees at 3 mA, tt, with Cc alone.
      - 1.5 pF from VOUT to VG, NC bypass and 16 uA XC bias (see doc/failures.md).
-     - loop, VG cut: %PM_VG%.
+     - loop, VG cut: smallest 46.8 deg (ff_hot, 1 mA), 48.0 deg at tt.
    * - 2
      - A break at VG alone cannot see the regulation loop's own margin.
      - held as a gap in the bench.
      - The loop bench also cuts at FB with Cc closed; phase_margin is the smaller.
-     - loop, FB cut: %PM_FB%.
+     - loop, FB cut: smallest 83.6 deg (ff_hot, 0.1 mA).
    * - 3
      - A second load step soon after a release can exceed the undershoot limit.
      - held: 266 mV at tt before the VG clamp.
-     - %CLAMP_FIX%
+     - A VG clamp in the enable block: a replica a tenth of the pass array sets the VG
+       at which the pass carries about 1.5 uA, and a comparator with VG on a gate sinks
+       current from VG above that level.
      - load_step repeats the step 0.2, 0.5, 1, 2 and 3 us after each release and
-       reports the worst: %UNDERSHOOT_REPEAT%.
+       reports the worst: worst repeated step 133.7 mV at tt, 120.5 at ss_cold,
+       151.8 at ff_hot; the first step is the worst at every corner.
    * - 4
      - Signed error figures with only an upper limit let large negative errors pass.
      - held for the plan's wording.
@@ -118,11 +124,13 @@ Second review
      - held.
      - The inrush bench overloads VOUT held at 0, 0.6, 1.2 and 1.7 V; project rows
        hold the limit between 20 and 60 mA and its ripple under 5%.
-     - inrush: %INRUSH%.
+     - inrush: limited current 23.9 mA (ss_cold) to 49.9 mA (ff_hot), ripple at most
+       0.43%.
    * - 6
      - Judging headroom by offset alone misses a collapsing bias stack.
      - partly held.
      - The headroom bench also requires every watched branch to keep 90% of its 3.3 V
        current and a nulled Z current. The X stage is watched through its translinear
        ratio because its current follows VIN by design; that exception stays open.
-     - headroom at ss_cold: %HEADROOM%.
+     - headroom at ss_cold: 320 mV of margin (stacks hold down to 1.78 V), X-stage translinear
+       ratio 0.23 of its 3.3 V value there.

@@ -48,7 +48,47 @@ cascode, so a falling output pulls the pass gate down at once.
 
 ## Results
 
-%RESULTS%
+Every figure below is from the schematic: no block is drawn or extracted yet, so the
+undershoot row, which the specification states for the extracted core, is judged here on
+the schematic too. The table comes from `.ci/run` on a clean clone of commit f6db3ff,
+run on 2026-12-24 (373 s wall time on 8 cores), whose `signoff run
+signoff/shale_rail.toml` ended in SIGNOFF OPEN. It was typed out by
+`tools/results_table.py` from that run's spec/table.md and spec/values.csv; the tt
+column is the worst typical-corner value of each row. Missed rows stand in
+signoff/pending with the attempts made in doc/failures.md. PSRR and the model undershoot
+are stretch rows.
+
+| Row | Limit | tt | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, typical corner alone | at most 2 | 0.06385 | 0.063847 | % | tt | met on the schematic |
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.06385 | 0.069316 | % | ff_hot | met on the schematic |
+| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.0405 | 0.212 | % | ff_hot vdd=3.3 | met on the schematic |
+| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.539 | 2.0145 | % | ff_hot vdd=3.3 sample 13 | missed on the schematic |
+| Dropout at 10 mA, slow corner, -40 C | at most 250 | stated at ss_cold | 132.94 | mV | ss_cold | met on the schematic |
+| Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, every corner | at most 150 | 136 | 152.87 | mV | ff_hot | missed on the schematic |
+| Enable to within 2% of final output at 1 mA load | at most 3 | 2.146 | 2.9043 | us | ss_cold | met on the schematic |
+| Output overshoot after enable at 1 mA load | at most 5 | 0.001015 | 2.5436 | % | ff_hot | met on the schematic |
+| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 47.99 | 46.813 | deg | ff_hot iload=1m | met on the schematic |
+| Input current with no load, reference excluded, typical corner, 27 C | at most 60 | 54.33 | 54.325 | uA | tt | met on the schematic |
+| Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.041468 | uA | ff_hot | met on the schematic |
+| Supply rejection at 100 kHz, 10 mA load | at least 30 | 30.73 | 24.395 | dB | ss_cold | missed on the schematic (stretch) |
+| Worst undershoot over the long duty-cycled burst record, Verilog-A model | at most 80 | not measured |  | mV |  | not measured (stretch) |
+| Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 59.42 | 59.417 | deg | tt | met |
+| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.08113 | 0.21232 | us | ss_cold | met on the schematic |
+| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | 320 | mV | ss_cold | met on the schematic |
+| Verilog-A model against the transistors on load-step undershoot, same corner | at most 15 | not measured |  | % |  | not measured |
+| Smallest settled pass current with the output held low, every corner | at least 20 | 24.94 | 23.948 | mA | ss_cold | met on the schematic |
+| Largest settled pass current with the output held low, every corner | at most 60 | 34.11 | 49.876 | mA | ff_hot | met on the schematic |
+| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 0.4255 | 0.42546 | % | tt | met on the schematic |
+
+![Start-up at 1 mA, tt](doc/startup_tt.png)
+
+![Load steps, tt](doc/load_step_tt.png)
+
+![Loop gain at both cuts, tt](doc/loop_tt.png)
+
+The three plots were drawn by tools/plots.py from the raw files of the same run (`make
+plots` runs it on the last local sign-off run).
 
 ## Building and testing
 
@@ -63,6 +103,7 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make run` | simulates the whole regulator through its duty cycle at the typical corner and prints its figures |
 | `make tables` | gm/ID and fT tables from the PDK models into build/tables/ |
 | `make sizing` | first-cut sizes from the tables, with the reason for each |
+| `make plots` | the README plots from the last local `signoff run` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 

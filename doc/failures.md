@@ -101,17 +101,66 @@ those delays and takes the worst. Attempts so far, with load_step at the three c
 
 | Attempt | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1. NC bypass, 16 uA XC bias, Cd 1 pF, Cc 10 pF (first step / worst) | 147 / 266 mV | 140 / 326 mV | 176 / 193 mV |
+| 1. NC bypass, 16 uA XC bias, Cd 1 pF, Cc 10 pF (first step / worst repeated step) | 147 / 266 mV | 140 / 326 mV | 176 / 193 mV |
 | 2. VG clamp in the enable block, about 60 mV above the no-load VG at tt | 148 / 155 mV | 142 / 150 mV | 178 / 183 mV |
 | 3. Cc 15 pF with Cd 1.5 pF | 142 / 141 mV | 123 / 128 mV | 164 / 166 mV |
+| 4. VG clamp senses VG on a gate, inrush-limit copies cut to a quarter (CI run in the README) | 136 / 134 mV | 122 / 120 mV | 153 / 152 mV |
 
 A 1.0 mm pass array in place of 1.2 mm gave 163 mV at ff_hot and raised the dropout to
 159 mV, so it was not kept. The ff_hot first step is the limit now. At 85 C the no-load
 pass current is partly replaced by current the enable block pushes into VOUT, so VG
-rests near the clamp and must travel further. The row stays in signoff/pending.
+rests near the clamp and must travel further. Attempt 4 reworked the clamp so that it
+senses VG on a gate and no clamp current flows below its level; since then the
+repeated steps read below the first step at every corner. The row stays in
+signoff/pending at 152.9 mV.
 
 **Start-up overshoot at ff_hot.** With Cc of 10 pF the output slewed at about 6 V/us
 and overshot by 11.4% (15.4% with the first VG clamp). Cc of 15 pF slows the slew to
 the current that the Z pull copy can sink through Cc and brings the overshoot to 1.1%.
 The cost is a slower start at ss_cold, 2.94 us against the 3 us row, where the plan
 expected under 2 us.
+
+**Output spread under mismatch, 2.01% at ff_hot (vout_accuracy_mismatch).** The worst
+of 30 samples at ff_hot and 3.3 V read 1.836 V at no load against 2%. Each group of
+matched devices was run again with W and L doubled (a quarter of its mismatch variance)
+over the same 30 seeds at ff_hot and 3.3 V, at no load and 10 mA. The output spread
+fell from 12.0 to 8.2 mV with the XC source, sink and sink-reference units doubled and
+hardly moved for any other group; within that group it came from the sink reference
+alone (8.5 mV with only the reference doubled). The 11 sink units take their gate from
+one source unit copied into one sink unit, so that pair's mismatch lands unaveraged on
+the whole 16 uA, and 1 uA of Z current error moves the output by about 18 mV. Three
+attempts, each run with the line_load deck of the sign-off run at ff_hot and 3.3 V
+over its seeds 1 to 30 and with the startup deck at ff_hot and ss_cold, the cells
+changed by a script:
+
+| Attempt | Worst sample | Start-up overshoot ff_hot | Start-up time ss_cold |
+|---|---|---|---|
+| before, one reference unit | 2.01 % | 2.54 % | 2.90 us |
+| 1. three reference units (2.9 uA more at tt, 57.2 uA) | 1.08 % | 6.21 % | 2.96 us |
+| 2. three units and an ideal 2 pF on the sink gate GR | not run | 2.56 % | 3.05 us |
+| 3. two reference units | 1.40 % | 5.96 % | not run |
+
+Attempts 1 and 3 meet the row and break the start-up overshoot row; attempt 2 brings
+the overshoot back and misses the start-up time. The cause is in the start-up, below.
+The one-unit reference stays, and the row stays in signoff/pending.
+
+**Start-up slew set by the bias overshoot.** In the start-up at ss_cold, PB falls to
+0.27 V against its final 0.79 V, so every current of the core runs at several times its
+value for about 3 us, and at ff_hot the cascode bias PC falls to 0.14 V against 1.51 V
+and takes about 8 us to return. The output ramp during start-up is set by the pull
+current that reaches XC through Cc (1.2 V/us at ss_cold, 3.8 V/us at ff_hot), and that
+current rides on the overshoot. Any change to when the XC sink turns on (attempts 1 to 3
+above) moves the ff_hot overshoot by several percent. The start-up leg and its kick
+capacitor need a defined, corner-independent start; this is open work for the corners.
+
+**Plan figures missed at tt.** The plan expects start-up under 2 us, undershoot near
+100 mV and quiescent current near 50 uA at tt. The CI sign-off run named in the README
+reads 2.15 us, 136 mV and 54.3 uA.
+
+- Start-up, 2.15 us at tt. The ramp is slewed by the pull current through Cc, so it
+  scales with Cc. With Cc of 10 pF the startup deck of that run reads 1.53 us at tt and
+  2.35 us at ss_cold, but 16.3% overshoot at ff_hot against the 5% row. Cc of 15 pF
+  was kept for the overshoot row; the fix belongs to the start-up bias above.
+- Undershoot, 136 mV at tt: the attempts are in the table of the repeated-step entry.
+- Quiescent current, 54.3 uA at tt: the XC bias is 11 units (16 uA) against the plan's
+  10 uA, to move the XC pole (local loop margin entry above).
