@@ -118,7 +118,8 @@ Second review
      - held for the plan's wording.
      - vout_error_pct and every error figure are printed as magnitudes; the core_offset
        bench (with the layout) must print a magnitude too.
-     - line_load and duty_cycle take abs() of the error.
+     - line_load prints the largest magnitude over its load and line sweeps, duty_cycle
+       the largest over its settled windows; vout_accuracy and its mismatch row read it.
    * - 5
      - No bench makes the inrush limit act.
      - held.
