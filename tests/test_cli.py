@@ -3,6 +3,7 @@ import subprocess
 import sys
 
 import pytest
+from conftest import ROOT
 
 from shale_meas.cli import main
 
@@ -81,7 +82,7 @@ def test_errors_print_no_figure(capsys, cases, arguments, message):
 
 
 def test_module_entry(cases):
-    root = cases.parent.parent
+    root = ROOT
     environment = dict(os.environ, PYTHONPATH=str(root))
     good = subprocess.run([sys.executable, "-m", "shale_meas", "tian", "--raw",
                            str(cases / "loop_two_pole.raw")],

@@ -1,13 +1,10 @@
 import importlib.util
-import sys
 
 import numpy as np
 import pytest
 
+import make_cases  # on the path through conftest
 from conftest import ROOT
-
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import make_cases  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("post", ROOT / "benches" / "post.py")
 post = importlib.util.module_from_spec(spec)
