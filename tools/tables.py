@@ -194,7 +194,10 @@ def main(argv=None):
     if ngspice is None:
         print("tables: error: ngspice not found on PATH", file=sys.stderr)
         return 1
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("tables: error: PDK_ROOT is not set", file=sys.stderr)
+        return 1
     out = Path(args.out)
     runs = out / "runs"
 
