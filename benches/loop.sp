@@ -1,19 +1,9 @@
 shale-rail regulation loop by Tian's method, cut at VG and at FB
-.include ../cells/ddcc_core.spice
-.include ../cells/pass_array.spice
-.include ../cells/divider.spice
-.include ../cells/enable.spice
+.include ../cells/ldo.spice
 .include fixture.spice
 
-* the top level wired by hand, with a probe in VG and one in FB
-xcore vin 0 fb_core ref x xc vg_core enb iblim ddcc_core
-xpass vin vg vout repl pass_array
-xdiv vout fb_div 0 divider
-xen vin 0 en enb vg repl vout iblim enable
-xcc xc vout sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
-xcd vg vout sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-cwire_vg vg 0 0.3p
-cwire_vout vout 0 0.5p
+* the regulator with its loop nodes split, a probe in VG and one in FB
+xdut vin vout 0 ref en vg_core vg fb_div fb_core ldo_open
 
 * probes: voltage source from the driving side, current into the loaded side
 vvg vg_core vg dc 0 ac 0

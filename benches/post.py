@@ -14,23 +14,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from shale_meas import loop, wave  # noqa: E402
+from shale_meas.bench import loop_gain, transient  # noqa: E402
 from shale_meas.cli import print_figures  # noqa: E402
-from shale_meas.raw import RawFileError, find_plot, read_raw  # noqa: E402
+from shale_meas.raw import RawFileError  # noqa: E402
 
 VOUT_TARGET = 1.8
-
-
-def transient(folder, name, *nodes):
-    plot = find_plot(read_raw(os.path.join(folder, name)), "Transient")
-    return (np.real(plot.scale),) + tuple(np.real(plot[node]) for node in nodes)
-
-
-def ac_plot(folder, name):
-    return find_plot(read_raw(os.path.join(folder, name)), "AC")
-
-
-def error_pct(value):
-    return abs(value - VOUT_TARGET) / VOUT_TARGET * 100
 
 
 def startup(folder):
@@ -77,20 +65,6 @@ def load_step(folder):
             ("release_overshoot_mv", release * 1e3)]
 
 
-def line_load(folder):
-    t, vout, vin = transient(folder, "line_load.raw", "vout", "vin")
-    ramp = (t >= 10e-6) & (t <= 40e-6)
-    if not ramp.any():
-        raise wave.MeasureError("line_load.raw does not cover the load ramp")
-    worst = max(error_pct(vout[ramp].max()), error_pct(vout[ramp].min()))
-    no_load = wave.window_mean(t, vout, 8e-6, 10e-6)
-    full_load = wave.window_mean(t, vout, 38e-6, 40e-6)
-    low_line = wave.window_mean(t, vout, 44e-6, 46e-6)
-    high_line = wave.window_mean(t, vout, 58e-6, 60e-6)
-    return [("vout_error_pct", worst), ("load_reg_mv_per_ma", (no_load - full_load) * 1e3 / 10),
-            ("line_reg_mv_per_v", (high_line - low_line) * 1e3 / 1.2)]
-
-
 def dropout(folder):
     t, vout, vin = transient(folder, "dropout.raw", "vout", "vin")
     regulated = wave.window_mean(t, vout, 12e-6, 15e-6)
@@ -106,25 +80,12 @@ def _dropout_vin(t, vin, vout, threshold):
     return float(np.interp(crossing_time, t, vin))
 
 
-def _loop_gain(folder, cut, tag):
-    voltage = ac_plot(folder, f"loop_{cut}{tag}_v.raw")
-    current = ac_plot(folder, f"loop_{cut}{tag}_i.raw")
-    node = "fb_core" if cut == "fb" else "vg"
-    source = "vfb" if cut == "fb" else "vvg"
-    frequency = np.real(voltage.scale)
-    if not np.allclose(frequency, np.real(current.scale)):
-        raise wave.MeasureError(f"the two runs of the {cut} cut differ in frequency")
-    gain = loop.tian_loop_gain(voltage[node], voltage[f"i({source})"],
-                               current[node], current[f"i({source})"])
-    return frequency, gain
-
-
 def loop_margins(folder):
     figures = []
     for tag, label in (("", ""), ("_0ma", "_0ma")):
         margins = {}
         for cut in ("vg", "fb"):
-            frequency, gain = _loop_gain(folder, cut, tag)
+            frequency, gain = loop_gain(folder, cut, tag)
             margin, crossing = loop.phase_margin(frequency, gain)
             margins[cut] = margin
             figures.append((f"{cut}_phase_margin{label}_deg", margin))
@@ -134,7 +95,7 @@ def loop_margins(folder):
 
 
 BENCHES = {"startup": startup, "duty_cycle": duty_cycle, "load_step": load_step,
-           "line_load": line_load, "dropout": dropout, "loop": loop_margins}
+           "dropout": dropout, "loop": loop_margins}
 
 
 def main():

@@ -4,10 +4,13 @@
 .include divider.spice
 .include enable.spice
 
-.subckt ldo VIN VOUT GND REF EN
-xcore VIN GND FB REF X XC VG ENB IBLIM ddcc_core
+* The regulator with its two loop nodes split in two, so that the loop bench can put
+* its probes in them: ZOUT (the DDCC's Z output) drives VG (pass gate, enable, Cd),
+* and FBOUT (the divider tap) drives FBIN (the DDCC's Y1). ldo below joins them.
+.subckt ldo_open VIN VOUT GND REF EN ZOUT VG FBOUT FBIN
+xcore VIN GND FBIN REF X XC ZOUT ENB IBLIM ddcc_core
 xpass VIN VG VOUT REPL pass_array
-xdiv VOUT FB GND divider
+xdiv VOUT FBOUT GND divider
 xen VIN GND EN ENB VG REPL VOUT IBLIM enable
 
 * current-buffer compensation, bottom plate on VOUT
@@ -19,4 +22,8 @@ xcd VG VOUT sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF
 * estimated wiring
 cwire_vg VG GND 0.3p
 cwire_vout VOUT GND 0.5p
-.ends
+.ends ldo_open
+
+.subckt ldo VIN VOUT GND REF EN
+xtop VIN VOUT GND REF EN VG VG FB FB ldo_open
+.ends ldo

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before transistor work: once by three independent
-readers of the requirements and the plan, and again by a second reading of the
-fixed plan. Both reviews worked by hand. The table keeps each finding with the run
-that now covers it. Figures are from the schematic at the corner named, from the
+The plan was reviewed twice before transistor work: the first review of the
+requirements and the plan, and a second review of the fixed plan. Neither review ran
+a simulation. The table keeps each finding with the run that now covers it. Figures are from the schematic at the corner named, from the
 sign-off run quoted in the README unless another command is given.
 
 First review

@@ -16,12 +16,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from shale_meas import loop  # noqa: E402
-from shale_meas.raw import find_plot, read_raw  # noqa: E402
-
-
-def transient(path, *nodes):
-    plot = find_plot(read_raw(path), "Transient")
-    return (np.real(plot.scale),) + tuple(np.real(plot[node]) for node in nodes)
+from shale_meas.bench import loop_gain, transient  # noqa: E402
 
 
 def figure():
@@ -31,7 +26,7 @@ def figure():
 
 
 def startup(run, out):
-    t, vout, ref = transient(run / "startup" / "tt" / "startup.raw", "vout", "ref")
+    t, vout, ref = transient(run / "startup" / "tt", "startup.raw", "vout", "ref")
     fig, axis = figure()
     axis.plot(t * 1e6, vout, label="VOUT")
     axis.plot(t * 1e6, ref, label="REF")
@@ -44,7 +39,7 @@ def startup(run, out):
 
 
 def load_step(run, out):
-    t, vout = transient(run / "load_step" / "tt" / "load_step.raw", "vout")
+    t, vout = transient(run / "load_step" / "tt", "load_step.raw", "vout")
     fig, axis = figure()
     axis.plot(t * 1e6, vout * 1e3)
     axis.set_xlim(13, 51)
@@ -56,16 +51,12 @@ def load_step(run, out):
     fig.savefig(out / "load_step_tt.png")
 
 
-def loop_gain(run, out):
+def loop_plot(run, out):
     fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     for load in ("100u", "1m", "10m"):
         folder = run / "loop" / f"tt_iload_{load}"
-        for cut, node, source, style in (("vg", "vg", "vvg", "-"), ("fb", "fb_core", "vfb", "--")):
-            voltage = find_plot(read_raw(folder / f"loop_{cut}_v.raw"), "AC")
-            current = find_plot(read_raw(folder / f"loop_{cut}_i.raw"), "AC")
-            frequency = np.real(voltage.scale)
-            gain = loop.tian_loop_gain(voltage[node], voltage[f"i({source})"],
-                                       current[node], current[f"i({source})"])
+        for cut, style in (("vg", "-"), ("fb", "--")):
+            frequency, gain = loop_gain(folder, cut)
             label = f"{load}A, {cut.upper()} cut"
             magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style, label=label)
             phase.semilogx(frequency, loop.phase_deg(gain), style)
@@ -90,7 +81,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     startup(run, out)
     load_step(run, out)
-    loop_gain(run, out)
+    loop_plot(run, out)
     return 0
 
 

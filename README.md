@@ -44,7 +44,7 @@ cascode, so a falling output pulls the pass gate down at once.
 | pass_array | cells/pass_array.spice | 1.2 mm pfet_g5v0d10v5 at L = 0.5 um and a 1/1000 replica |
 | divider | cells/divider.spice | 12 res_high_po units, 1:1, 15 uA |
 | enable | cells/enable.spice | EN stage, ENB, VG pull-up, replica-sensed inrush limit |
-| ldo | cells/ldo.spice | the top level: the four blocks, Cc = 15 pF (VOUT to XC) and Cd = 1.5 pF (VOUT to VG) |
+| ldo | cells/ldo.spice | the top level: the four blocks, Cc = 15 pF (VOUT to XC) and Cd = 1.5 pF (VOUT to VG); ldo_open is the same with VG and FB split for the loop bench |
 
 ## Results
 
