@@ -50,8 +50,8 @@ cascode, so a falling output pulls the pass gate down at once.
 
 Every figure below is from the schematic: no block is drawn or extracted yet, so the
 undershoot row, which the specification states for the extracted core, is judged here on
-the schematic too. The table comes from `.ci/run` on a clean clone of commit 821a838,
-run on 2026-12-24 (318 s wall time on 8 cores), whose `signoff run
+the schematic too. The table comes from `.ci/run` on a clean clone of commit 8a4bc52,
+run on 2026-12-24 (354 s wall time on 8 cores), whose `signoff run
 signoff/shale_rail.toml` ended in SIGNOFF OPEN. It was typed out by
 `tools/results_table.py` from that run's spec/table.md and spec/values.csv; the tt
 column is the worst typical-corner value of each row. Missed rows stand in
