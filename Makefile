@@ -8,7 +8,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv tables sizing run test pytest signoff plots clean
 
-all: tables sizing
+all: tables sizing layout
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -32,7 +32,7 @@ run: venv
 pytest: venv
 	$(VPY) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@set -e; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -46,3 +46,12 @@ clean:
 # README plots from the last sign-off run
 plots: venv
 	$(VPY) tools/plots.py build/signoff/shale_rail/spec doc
+
+# layout core, drawn from its netlist, and its picture
+.PHONY: layout layout-png
+
+layout: venv
+	$(VPY) layout/ddcc_core.py
+
+layout-png: layout
+	$(VPY) layout/plot_layout.py build/gds/ddcc_core.gds doc/ddcc_core_layout.png

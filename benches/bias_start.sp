@@ -19,7 +19,9 @@ cgate z 0 2.5p
 vout vout 0 1.8
 ccomp vout xc 10p
 viblim iblim 0 1
-xcore VIN 0 fb ref x xc z ENB iblim ddcc_core
+xsinkload sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+crdy rdy 0 10f
+xcore VIN 0 fb ref x xc z ENB iblim rdy sink ddcc_core
 .ends loaded_core
 
 vin_edge vin_edge 0 {vdd}
@@ -39,6 +41,7 @@ set num_threads=1
 save @m.xedge.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xfast.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xslow.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
++ vin_edge vin_fast vin_slow xedge.rdy xfast.rdy xslow.rdy
 tran 10n 115u 0 20n
 
 let i_edge = @m.xedge.xcore.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -68,6 +71,35 @@ if final_fast < 1e-8
 end
 if final_slow < 1e-8
   echo "error: bias did not start on the 100 us ramp"
+  quit
+end
+
+* ready asserted at the end of each case
+let rdy_final_edge1 = -1
+let rdy_final_edge2 = -1
+let rdy_final_fast = -1
+let rdy_final_slow = -1
+meas tran rdy_final_edge1 find v(xedge.rdy) at=29u
+meas tran rdy_final_edge2 find v(xedge.rdy) at=114u
+meas tran rdy_final_fast find v(xfast.rdy) at=114u
+meas tran rdy_final_slow find v(xslow.rdy) at=114u
+let vin_final = -1
+meas tran vin_final find v(vin_edge) at=114u
+let rdy_low = 0.9*vin_final
+if rdy_final_edge1 < rdy_low
+  echo "error: ready not asserted after the first enable edge"
+  quit
+end
+if rdy_final_edge2 < rdy_low
+  echo "error: ready not asserted after the second enable edge"
+  quit
+end
+if rdy_final_fast < rdy_low
+  echo "error: ready not asserted on the 1 us ramp"
+  quit
+end
+if rdy_final_slow < rdy_low
+  echo "error: ready not asserted on the 100 us ramp"
   quit
 end
 
@@ -102,6 +134,35 @@ if t_slow < 0
   quit
 end
 
+* RDY is taken as risen where it last crosses half of its own supply
+let rdy_edge = v(xedge.rdy) - 0.5*v(vin_edge)
+let rdy_fast = v(xfast.rdy) - 0.5*v(vin_fast)
+let rdy_slow = v(xslow.rdy) - 0.5*v(vin_slow)
+let tr_edge1 = -1
+let tr_edge2 = -1
+let tr_fast = -1
+let tr_slow = -1
+meas tran tr_edge1 when rdy_edge=0 rise=last from=2u to=29u
+meas tran tr_edge2 when rdy_edge=0 rise=last from=40u to=114u
+meas tran tr_fast when rdy_fast=0 rise=last from=0 to=114u
+meas tran tr_slow when rdy_slow=0 rise=last from=0 to=114u
+if tr_edge1 < 0
+  echo "error: ready did not rise after the first enable edge"
+  quit
+end
+if tr_edge2 < 0
+  echo "error: ready did not rise after the second enable edge"
+  quit
+end
+if tr_fast < 0
+  echo "error: ready did not rise on the 1 us ramp"
+  quit
+end
+if tr_slow < 0
+  echo "error: ready did not rise on the 100 us ramp"
+  quit
+end
+
 let start_edge1 = t_edge1 - 2u
 let start_edge2 = t_edge2 - 40u
 let start_fast = t_fast - 2u
@@ -116,7 +177,17 @@ let reenable_us = start_edge2*1e6
 let ramp_1us_us = start_fast*1e6
 let ramp_100us_us = start_slow*1e6
 let bias_ua = final_edge1*1e6
-let valid = (start_us ge 0) * (bias_ua gt 0)
+let ready_edge1 = tr_edge1 - 2u
+let ready_edge2 = tr_edge2 - 40u
+let ready_fast = tr_fast - 2u
+let ready_slow = tr_slow - 101u
+let ready_worst = max(max(ready_edge1, ready_edge2), max(ready_fast, ready_slow))
+let ready_us = ready_worst*1e6
+let ready_edge_us = ready_edge1*1e6
+let ready_reenable_us = ready_edge2*1e6
+let ready_ramp_1us_us = ready_fast*1e6
+let ready_ramp_100us_us = ready_slow*1e6
+let valid = (start_us ge 0) * (bias_ua gt 0) * (ready_us gt 0)
 if valid > 0
   echo "start_us = $&start_us"
   echo "edge_us = $&edge_us"
@@ -124,6 +195,11 @@ if valid > 0
   echo "ramp_1us_us = $&ramp_1us_us"
   echo "ramp_100us_us = $&ramp_100us_us"
   echo "bias_ua = $&bias_ua"
+  echo "ready_us = $&ready_us"
+  echo "ready_edge_us = $&ready_edge_us"
+  echo "ready_reenable_us = $&ready_reenable_us"
+  echo "ready_ramp_1us_us = $&ready_ramp_1us_us"
+  echo "ready_ramp_100us_us = $&ready_ramp_100us_us"
 else
   echo "error: start-up figures not computed"
 end

@@ -24,9 +24,9 @@ VOUT_TARGET = 1.8
 def startup(folder):
     t, vout, ref = transient(folder, "startup.raw", "vout", "ref")
     enable_at = 2e-6
-    settle = wave.settling_time(t, vout, enable_at, tol_pct=2.0, tail_fraction=0.1)
-    overshoot = wave.overshoot_pct(t, vout, enable_at, tail_fraction=0.1)
-    final = wave.final_value(t, vout, tail_fraction=0.1)
+    final = wave.settled_level(t, vout, t[-1] - 1.2e-6, t[-1])
+    settle = wave.settling_time(t, vout, enable_at, tol_pct=2.0, final=final)
+    overshoot = wave.overshoot_pct(t, vout, enable_at, final=final)
     ref_before = wave.window_mean(t, ref, 1e-6, enable_at)
     after = t >= enable_at
     sag = ref_before - ref[after].min()
@@ -43,13 +43,33 @@ def duty_cycle(folder):
     t, vout = transient(folder, "duty_cycle.raw", "vout")
     worst, index = wave.worst_window_error(t, vout, DUTY_WINDOWS, VOUT_TARGET)
     settle = wave.settling_time(t, vout, 59e-6, tol_pct=2.0, final=None, tail_fraction=0.1)
+
+    # enable from 0 V and re-enable from half charge, each against the level it settles to
+    first = enable_peak_pct(t, vout, 1e-6, 11e-6, wave.settled_level(t, vout, 8e-6, 11e-6))
+    again = enable_peak_pct(t, vout, 59e-6, 69e-6, wave.settled_level(t, vout, 66e-6, 69e-6))
+
+    # 10 to 1 mA release, against the 1 mA level that follows it
+    level = wave.settled_level(t, vout, 28e-6, 31e-6)
+    release = wave.peak_above(t, vout, 21e-6, 31e-6, level)
     return [("vout_error_pct", worst), ("worst_window", index + 1),
-            ("reenable_settle_us", settle * 1e6)]
+            ("reenable_settle_us", settle * 1e6),
+            ("enable_peak_pct", max(first, again)), ("first_enable_peak_pct", first),
+            ("reenable_peak_pct", again), ("release_peak_mv", release * 1e3)]
+
+
+def enable_peak_pct(t, v, start, end, level):
+    """Peak of v above its settled level from start to end, in percent of that level."""
+    return wave.peak_above(t, v, start, end, level) / level * 100
+
+
+# load step releases, each up to the step that follows it
+RELEASES = [(20e-6, 20.3e-6), (25e-6, 25.6e-6), (30e-6, 31.1e-6), (36e-6, 38.1e-6),
+            (43e-6, 46.1e-6)]
 
 
 def load_step(folder):
     t, vout = transient(folder, "load_step.raw", "vout")
-    settled = wave.window_mean(t, vout, 13e-6, 15e-6)
+    settled = wave.settled_level(t, vout, 13e-6, 15e-6)
     first = settled - vout[(t >= 15e-6) & (t < 20e-6)].min()
 
     # each repeated step measured against the settled no-load level, not the
@@ -58,11 +78,65 @@ def load_step(folder):
     ends = [25e-6, 30e-6, 36e-6, 43e-6, 51e-6]
     repeated = [settled - vout[(t >= start) & (t < end)].min()
                 for start, end in zip(steps, ends)]
-    release = vout[(t >= 20e-6) & (t < 20.3e-6)].max() - settled
+    releases = [wave.peak_above(t, vout, start, end, settled) for start, end in RELEASES]
     worst = max([first] + repeated)
     return [("undershoot_mv", worst * 1e3), ("undershoot_first_mv", first * 1e3),
             ("undershoot_repeat_mv", max(repeated) * 1e3),
-            ("release_overshoot_mv", release * 1e3)]
+            ("release_overshoot_mv", max(releases) * 1e3),
+            ("release_first_mv", releases[0] * 1e3)]
+
+
+# re-enable: each load runs in its own copy of the regulator, and EN falls for a short and
+# a long time; each case has its re-enable edge, the end of its window and the window in
+# which the output settled at that load before the load was released
+REENABLE_LOADS = [("0ma", "vout0"), ("1ma", "vout1"), ("10ma", "vout10")]
+REENABLE_CASES = [("short", 14.3e-6, 29e-6, (9e-6, 11e-6)),
+                  ("long", 52e-6, 67e-6, (27e-6, 29e-6))]
+
+
+def reenable(folder):
+    nodes = [node for _, node in REENABLE_LOADS]
+    t, *outputs = transient(folder, "reenable.raw", *nodes)
+    peaks, settles = [], []
+    for (load, _), vout in zip(REENABLE_LOADS, outputs):
+        for case, edge, end, settled in REENABLE_CASES:
+            level = wave.settled_level(t, vout, *settled)
+            label = f"{case}_{load}"
+            peaks.append((label, enable_peak_pct(t, vout, edge, end, level)))
+            settle = wave.settling_time(t, vout, edge, tol_pct=2.0, final=level, end=end)
+            settles.append((label, settle * 1e6))
+    return worst_and_cases(peaks, settles)
+
+
+def worst_and_cases(peaks, settles):
+    """The worst peak and settling time, then every case's figures."""
+    figures = [("peak_pct", wave.worst_case(peaks)[0]),
+               ("settle_us", wave.worst_case(settles)[0])]
+    figures += [(f"peak_{label}_pct", value) for label, value in peaks]
+    figures += [(f"settle_{label}_us", value) for label, value in settles]
+    return figures
+
+
+# supply ramps with EN tied to VIN: each case has its node and the end of its ramp; the
+# output settles at the end of the record
+RAMP_CASES = [("10us_0ma", "vout_slow0", 11e-6), ("10us_1ma", "vout_slow1", 11e-6),
+              ("10us_10ma", "vout_slow10", 11e-6), ("1us_0ma", "vout_fast0", 2e-6),
+              ("1us_1ma", "vout_fast1", 2e-6), ("1us_10ma", "vout_fast10", 2e-6)]
+RAMP_START = 1e-6
+RAMP_SETTLED = (23e-6, 25e-6)
+
+
+def supply_ramp(folder):
+    nodes = [node for _, node, _ in RAMP_CASES]
+    t, *outputs = transient(folder, "supply_ramp.raw", *nodes)
+    peaks, settles = [], []
+    end = RAMP_SETTLED[1]
+    for (label, _, ramp_end), vout in zip(RAMP_CASES, outputs):
+        level = wave.settled_level(t, vout, *RAMP_SETTLED)
+        peaks.append((label, enable_peak_pct(t, vout, RAMP_START, end, level)))
+        settle = wave.settling_time(t, vout, ramp_end, tol_pct=2.0, final=level, end=end)
+        settles.append((label, settle * 1e6))
+    return worst_and_cases(peaks, settles)
 
 
 def dropout(folder):
@@ -95,7 +169,8 @@ def loop_margins(folder):
 
 
 BENCHES = {"startup": startup, "duty_cycle": duty_cycle, "load_step": load_step,
-           "dropout": dropout, "loop": loop_margins}
+           "dropout": dropout, "loop": loop_margins, "reenable": reenable,
+           "supply_ramp": supply_ramp}
 
 
 def main():

@@ -1,10 +1,11 @@
 x_loop: DDCC follower loop broken at the gate of the pair-B X device
 .include ../cells/bias.spice
 .include ../cells/ddcc.spice
+.include ../cells/pass_array.spice
 
 * supply, reference and tap sources
 vin vin 0 {vdd}
-venb enb 0 0
+venb enb 0 {vdd * (1 - powered)}
 vrefs refs 0 {vref}
 rrefs refs ref 2k
 crefs ref 0 1p
@@ -12,17 +13,30 @@ vfbs fbs 0 {vref}
 rfbs fbs fb 2k
 cfbs fb 0 1p
 
-* Z at a mid level through a DC-only path, pass gate and Cc as loads
-vzbias zbias 0 1.5
+* Z held through a DC-only path
+* Z is first swept with the core powered down until the pass array below carries the
+* 10 mA load and the divider into 1.8 V, then held there, so Z and XC see the pass gate in
+* the state it has at full load, where its capacitance is largest. The circuit is reset
+* before its own operating point so that it does not start from the powered-down state.
+.param powered=0 zhold=1.5
+vzbias zbias 0 {zhold}
 lzbias zbias z 1e9
-cgate z 0 2.5p
+
+* Z and XC loads of the top level: pass gate, Cd, Cc and the estimated VG wiring
 vout vout 0 1.8
-ccomp vout xc 10p
+xpass vin z vout vout pass_array
+xcd z vout sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xcc xc vout sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+cwire_z z 0 0.3p
+
+* SINK into a copy of the enable block's mirror diode, RDY on a small load
+xsinkload sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+crdy rdy 0 10f
 viblim iblim 0 1
 
 * core, wired as in ddcc_core with the X gate taken out
-xbias vin 0 enb ena pb pc nb nl nc iblim bias
-xamp vin 0 fb ref x xg xc z ena enb pb pc nb nl nc ddcc
+xbias vin 0 enb ena pb pc nb nl nc iblim rdy rdn bias
+xamp vin 0 fb ref x xg xc z ena enb pb pc nb nl nc sink rdn ddcc
 
 * loop break: DC closes through the inductor, AC enters through the capacitor
 lbreak x xg 1e9
@@ -31,11 +45,34 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save x xg ref
+save x xg ref z rdy vin i(vout)
+dc vzbias 0 3.3 0.005
+let vg_load = -1
+meas dc vg_load when i(vout)=10.015m cross=1
+if vg_load < 0
+  echo "error: no pass gate level for 10 mA"
+  quit
+end
+echo "vg_hold_v = $&vg_load"
+set zlevel = "$&vg_load"
+alterparam zhold = $zlevel
+alterparam powered = 1
+reset
+
 op
 let x_error = abs(v(x) - v(ref))
 if x_error > 0.01
   echo "error: X is not at REF at the operating point"
+  quit
+end
+let hold_error = abs(v(z) - $zlevel)
+if hold_error > 0.001
+  echo "error: Z is not at the pass gate level for 10 mA"
+  quit
+end
+let rdy_level = v(rdy) / v(vin)
+if rdy_level < 0.9
+  echo "error: the bias is not ready at the operating point"
   quit
 end
 

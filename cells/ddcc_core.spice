@@ -3,7 +3,7 @@
 .include bias.spice
 .include ddcc.spice
 
-.subckt ddcc_core VIN GND FB REF X XC Z ENB IBLIM
-xbias VIN GND ENB ENA PB PC NB NL NC IBLIM bias
-xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC ddcc
+.subckt ddcc_core VIN GND FB REF X XC Z ENB IBLIM RDY SINK
+xbias VIN GND ENB ENA PB PC NB NL NC IBLIM RDY RDN bias
+xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC SINK RDN ddcc
 .ends ddcc_core

@@ -1,6 +1,6 @@
 * shale-rail enable, VG pull-up, replica-sensed inrush limit and VG clamp
 
-.subckt enable VIN GND EN ENB VG REPL VOUT IBLIM
+.subckt enable VIN GND EN ENB VG REPL VOUT IBLIM RDY SINK
 
 * EN input stage
 * three long devices in series keep the pull-up near 0.5 uA at ff_hot
@@ -16,8 +16,17 @@ xinv1n en_on en_stage GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xinv2p ENB en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinv2n ENB en_on GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* VG pull-up switch
-xvgoff VG en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VG release, enabled and core ready
+xrelp1 release_n en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelp2 release_n RDY VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreln1 release_n en_on release_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreln2 release_mid RDY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelip release release_n VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrelin release release_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VG pull-up switch, on until release
+* Until the core is ready its Z copies are unbalanced, so VG is held at VIN.
+xvgoff VG release VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * limit bias, 1.2 uA a unit from IBLIM
 * Long units, because the copies see up to 3 V more Vsd than the diode at VOUT = 0.
@@ -77,10 +86,26 @@ xclampin clamp_sense VG clamp_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1
 xclampref VIN clamp_level clamp_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclampexcess clamp_sense clamp_sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* excess onto VG, gain 80
+* excess onto VG, gain 20
+* The excess is at most the 0.15 uA left over from the threshold, so the clamp sinks 3 uA
+* at the most. It trims VG and cannot slew it against Z.
 xclampcopy clamp_pull clamp_sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclampmirror clamp_pull clamp_pull GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampsink VG clamp_pull GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xclampsink VG clamp_pull GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* VG pull-down after release while the output is low
+* 10 uA from a copy of the clamp bias, only while VOUT is below about 0.8 V. It sets the
+* rate at which VG leaves VIN and adds to the pull that ramps an empty output, so the
+* start does not wait for Z alone. A charged output never sees it.
+xlowsrc vout_low IBLIM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.1 uA, only has to charge a gate
+xlowin vout_low VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrelsink VG clamp_bias release_pull GND sky130_fd_pr__nfet_g5v0d10v5 w=66 l=4 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 33 clamp units
+xrelsw1 release_pull release release_low GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrelsw2 release_low vout_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output sink, 200 times the SINK current from VOUT
+xoutsinkdiode SINK SINK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutsink VOUT SINK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=40 ad=58 as=58 pd=196 ps=196
 
 * power-down ties
 xbiasoff IBLIM en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,7 +113,10 @@ xlimitoff limit en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xsinkoff sink_gate ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshiftoff level_gate ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampbiasoff clamp_bias ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampsenseoff clamp_sense en_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclamppulloff clamp_pull ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsenseoff clamp_sense release VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamppulloff clamp_pull release_n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xlowoff vout_low ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutsinkoff SINK ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends enable

@@ -8,10 +8,10 @@
 * its probes in them: ZOUT (the DDCC's Z output) drives VG (pass gate, enable, Cd),
 * and FBOUT (the divider tap) drives FBIN (the DDCC's Y1). ldo below joins them.
 .subckt ldo_open VIN VOUT GND REF EN ZOUT VG FBOUT FBIN
-xcore VIN GND FBIN REF X XC ZOUT ENB IBLIM ddcc_core
+xcore VIN GND FBIN REF X XC ZOUT ENB IBLIM RDY SINK ddcc_core
 xpass VIN VG VOUT REPL pass_array
 xdiv VOUT FBOUT GND divider
-xen VIN GND EN ENB VG REPL VOUT IBLIM enable
+xen VIN GND EN ENB VG REPL VOUT IBLIM RDY SINK enable
 
 * current-buffer compensation, bottom plate on VOUT
 xcc XC VOUT sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5 $ 15 pF

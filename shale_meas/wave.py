@@ -1,4 +1,4 @@
-"""Time-domain figures: settling, overshoot, undershoot, window error, dropout crossing."""
+"""Time-domain figures: settling, overshoot, peaks, undershoot, window error, dropout crossing."""
 
 import numpy as np
 
@@ -46,6 +46,47 @@ def window_mean(t, v, start, end):
     return area / (end - start)
 
 
+def settled_level(t, v, start, end, tol_pct=0.2):
+    """Mean of v over [start, end], after checking that v has stopped moving there.
+
+    The means of the two halves of the window must agree within tol_pct percent of the
+    level; a slow drift (an output still discharging) fails rather than giving a level
+    that later figures would be measured against.
+    """
+    t, v = _check_record(t, v)
+    _check_inside(t, start, end, "settled window")
+    middle = (start + end) / 2
+    level = window_mean(t, v, start, end)
+    drift = window_mean(t, v, middle, end) - window_mean(t, v, start, middle)
+    if level == 0:
+        raise MeasureError("settled level is zero")
+    if abs(drift) > abs(level) * tol_pct / 100:
+        raise MeasureError(f"signal is still moving from {start:g} to {end:g} s "
+                           f"({drift * 1e3:.3g} mV between the halves)")
+    return level
+
+
+def peak_above(t, v, start, end, level):
+    """Largest rise of v above level from start to end, in the units of v; zero if none."""
+    t, v = _check_record(t, v)
+    _check_inside(t, start, end, "peak window")
+    _, values = _window(t, v, start, end)
+    return max(0.0, values.max() - level)
+
+
+def worst_case(figures):
+    """The largest figure of (label, value) pairs, as (value, label); the first wins a tie."""
+    if not figures:
+        raise MeasureError("no cases given")
+    worst = None
+    for label, value in figures:
+        if not np.isfinite(value):
+            raise MeasureError(f"case {label} is not finite")
+        if worst is None or value > worst[0]:
+            worst = (value, label)
+    return worst
+
+
 def final_value(t, v, tail_fraction=0.1):
     """Mean over the last tail_fraction of the record."""
     t, v = _check_record(t, v)
@@ -55,12 +96,14 @@ def final_value(t, v, tail_fraction=0.1):
     return window_mean(t, v, start, t[-1])
 
 
-def settling_time(t, v, start, tol_pct=None, tol_abs=None, final=None, tail_fraction=0.1):
+def settling_time(t, v, start, tol_pct=None, tol_abs=None, final=None, tail_fraction=0.1,
+                  end=None):
     """Time from start until v last leaves the band around the final value.
 
     The band is tol_pct percent of the final value or an absolute tol_abs. The exit from the
     band is interpolated between samples. A signal already inside the band from start on
-    settles in zero time, and one outside the band at the end of the record never settles.
+    settles in zero time, and one outside the band at end (default: the end of the record)
+    never settles.
     """
     t, v = _check_record(t, v)
     if (tol_pct is None) == (tol_abs is None):
@@ -70,24 +113,27 @@ def settling_time(t, v, start, tol_pct=None, tol_abs=None, final=None, tail_frac
     band = abs(final) * tol_pct / 100 if tol_pct is not None else tol_abs
     if not band > 0:
         raise MeasureError("tolerance band must be positive")
+    stop = t[-1] if end is None else end
     if not t[0] <= start < t[-1]:
         raise MeasureError(f"start {start:g} s is outside the record")
+    _check_inside(t, start, stop, "settling window")
 
-    times, values = _window(t, v, start, t[-1])
+    times, values = _window(t, v, start, stop)
     error = np.abs(values - final)
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
     if last == error.size - 1:
-        raise MeasureError("signal is still outside the band at the end of the record")
+        raise MeasureError(f"signal is still outside the band at {stop:g} s")
 
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     return times[last] + fraction * (times[last + 1] - times[last]) - start
 
 
-def overshoot_pct(t, v, start, final=None, tail_fraction=0.1):
-    """Peak of v above the final value after start, in percent of the final value."""
+def overshoot_pct(t, v, start, final=None, tail_fraction=0.1, end=None):
+    """Peak of v above the final value from start to end (default: the end of the record),
+    in percent of the final value."""
     t, v = _check_record(t, v)
     if final is None:
         final = final_value(t, v, tail_fraction)
@@ -95,7 +141,9 @@ def overshoot_pct(t, v, start, final=None, tail_fraction=0.1):
         raise MeasureError("overshoot is undefined for a zero final value")
     if not t[0] <= start < t[-1]:
         raise MeasureError(f"start {start:g} s is outside the record")
-    _, values = _window(t, v, start, t[-1])
+    stop = t[-1] if end is None else end
+    _check_inside(t, start, stop, "overshoot window")
+    _, values = _window(t, v, start, stop)
     return max(0.0, (values.max() - final) / abs(final) * 100)
 
 

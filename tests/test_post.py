@@ -17,13 +17,15 @@ def dip(t, at, depth, width=0.5e-6):
     return depth * shape
 
 
-def write_load_step(folder, first, repeat_depths, release_rise=0.2):
+def write_load_step(folder, first, repeat_depths, release_rise=0.2, later_rises=()):
     t = np.linspace(0, 51e-6, 51001)
     v = np.full_like(t, 1.8)
     v -= dip(t, 15.02e-6, first)
     for at, depth in zip([20.32e-6, 25.62e-6, 31.12e-6, 38.12e-6, 46.12e-6], repeat_depths):
         v -= dip(t, at, depth)
     v += dip(t, 20.1e-6, release_rise, width=0.18e-6)
+    for at, rise in zip([25.05e-6, 30.05e-6, 36.05e-6, 43.05e-6], later_rises):
+        v += dip(t, at, rise, width=0.4e-6)
     data = make_cases.raw_plot("Transient Analysis", {"time": t, "v(vout)": v}, binary=True)
     (folder / "load_step.raw").write_bytes(data)
 
@@ -50,3 +52,162 @@ def test_release_rise_is_not_undershoot(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(post.RawFileError, match="no such file"):
         post.load_step(str(tmp_path))
+
+
+@pytest.mark.parametrize("first, later, worst", [
+    (0.12, [0.05, 0.21, 0.05, 0.05], 0.21),
+    (0.21, [0.05, 0.12, 0.05, 0.05], 0.21),
+    (0.02, [0.05, 0.05, 0.05, 0.17], 0.17),
+])
+def test_release_takes_the_worst_release_in_either_order(tmp_path, first, later, worst):
+    write_load_step(tmp_path, 0.03, [0.03] * 5, release_rise=first, later_rises=later)
+    figures = dict(post.load_step(str(tmp_path)))
+    assert figures["release_overshoot_mv"] == pytest.approx(worst * 1e3, abs=1)
+    assert figures["release_first_mv"] == pytest.approx(first * 1e3, abs=1)
+    assert figures["undershoot_mv"] == pytest.approx(30, abs=1)
+
+
+def test_load_step_fails_on_a_drifting_settled_level(tmp_path):
+    t = np.linspace(0, 51e-6, 51001)
+    v = 1.8 + np.interp(t, [0, 13e-6, 15e-6, 51e-6], [0, 0, 0.02, 0.02])
+    data = make_cases.raw_plot("Transient Analysis", {"time": t, "v(vout)": v}, binary=True)
+    (tmp_path / "load_step.raw").write_bytes(data)
+    with pytest.raises(post.wave.MeasureError, match="still moving"):
+        post.load_step(str(tmp_path))
+
+
+def write_transient(folder, name, t, nodes):
+    vectors = {"time": t}
+    vectors.update({f"v({node})": value for node, value in nodes.items()})
+    (folder / name).write_bytes(make_cases.raw_plot("Transient Analysis", vectors, binary=True))
+
+
+def bump(t, at, height, rise=0.5e-6, fall=1e-6):
+    """A triangle of the given height from at, peaking after rise and gone after fall."""
+    return np.interp(t, [at, at + rise, at + rise + fall], [0, height, 0], left=0, right=0)
+
+
+def bump_settle_us(height, band=0.036, rise=0.5, fall=1.0):
+    """Time from the start of a bump on 1.8 V until it last leaves the 2% band."""
+    return rise + fall * (1 - band / height) if height > band else 0.0
+
+
+# re-enable: peaks after the short and the long EN low, by load
+REENABLE_PEAKS = {"vout0": (0.9, 0.144), "vout1": (0.018, 0.054), "vout10": (0.072, 0.0504)}
+
+
+def write_reenable(folder, peaks, drop=()):
+    t = np.linspace(0, 68e-6, 13601)
+    nodes = {}
+    for node, (short, long) in peaks.items():
+        if node in drop:
+            continue
+        low = np.interp(t, [32e-6, 32.1e-6, 51.9e-6, 52e-6], [0, -1.4, -1.4, 0], left=0, right=0)
+        nodes[node] = 1.8 + low + bump(t, 14.3e-6, short) + bump(t, 52e-6, long)
+    write_transient(folder, "reenable.raw", t, nodes)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_reenable_takes_the_worst_case_in_either_order(tmp_path, swap):
+    peaks = dict(REENABLE_PEAKS)
+    if swap:
+        peaks["vout0"], peaks["vout10"] = peaks["vout10"], peaks["vout0"]
+    write_reenable(tmp_path, peaks)
+    figures = dict(post.reenable(str(tmp_path)))
+    assert figures["peak_pct"] == pytest.approx(50, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(bump_settle_us(0.9), abs=0.01)
+    for load, node in post.REENABLE_LOADS:
+        for index, case in enumerate(["short", "long"]):
+            height = peaks[node][index]
+            assert figures[f"peak_{case}_{load}_pct"] == pytest.approx(height / 1.8 * 100, abs=0.01)
+            assert figures[f"settle_{case}_{load}_us"] == pytest.approx(
+                bump_settle_us(height), abs=0.01)
+
+
+def test_reenable_fails_without_a_case(tmp_path):
+    write_reenable(tmp_path, REENABLE_PEAKS, drop=["vout10"])
+    with pytest.raises(post.RawFileError, match="vout10"):
+        post.reenable(str(tmp_path))
+
+
+def test_reenable_fails_when_never_back(tmp_path):
+    write_reenable(tmp_path, REENABLE_PEAKS)
+    t = np.linspace(0, 68e-6, 13601)
+    stuck = 1.8 + np.interp(t, [52e-6, 53e-6], [0, 0.3], left=0)
+    nodes = {"vout0": stuck, "vout1": np.full_like(t, 1.8), "vout10": np.full_like(t, 1.8)}
+    write_transient(tmp_path, "reenable.raw", t, nodes)
+    with pytest.raises(post.wave.MeasureError, match="still outside the band"):
+        post.reenable(str(tmp_path))
+
+
+def test_reenable_fails_on_a_truncated_file(tmp_path):
+    write_reenable(tmp_path, REENABLE_PEAKS)
+    data = (tmp_path / "reenable.raw").read_bytes()
+    (tmp_path / "reenable.raw").write_bytes(data[:-1000])
+    with pytest.raises(post.RawFileError):
+        post.reenable(str(tmp_path))
+
+
+# supply ramp: each case rises with VIN to 1.8 V at the end of its ramp, then peaks
+RAMP_PEAKS = {"vout_slow0": 0.126, "vout_slow1": 0.054, "vout_slow10": 0.018,
+              "vout_fast0": 0.9, "vout_fast1": 0.45, "vout_fast10": 0.027}
+
+
+def write_supply_ramp(folder, peaks):
+    t = np.linspace(0, 25.5e-6, 5101)
+    nodes = {}
+    for label, node, ramp_end in post.RAMP_CASES:
+        rise = np.interp(t, [1e-6, ramp_end], [0, 1.8])
+        nodes[node] = rise + bump(t, ramp_end, peaks[node])
+    write_transient(folder, "supply_ramp.raw", t, nodes)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_supply_ramp_takes_the_worst_case_in_either_order(tmp_path, swap):
+    peaks = dict(RAMP_PEAKS)
+    if swap:
+        peaks["vout_slow0"], peaks["vout_fast0"] = peaks["vout_fast0"], peaks["vout_slow0"]
+    write_supply_ramp(tmp_path, peaks)
+    figures = dict(post.supply_ramp(str(tmp_path)))
+    assert figures["peak_pct"] == pytest.approx(50, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(bump_settle_us(0.9), abs=0.01)
+    for label, node, _ in post.RAMP_CASES:
+        assert figures[f"peak_{label}_pct"] == pytest.approx(peaks[node] / 1.8 * 100, abs=0.01)
+        assert figures[f"settle_{label}_us"] == pytest.approx(
+            bump_settle_us(peaks[node]), abs=0.01)
+
+
+def test_supply_ramp_fails_when_still_discharging(tmp_path):
+    t = np.linspace(0, 25.5e-6, 5101)
+    nodes = {node: np.interp(t, [1e-6, ramp_end], [0, 1.8]) for _, node, ramp_end in post.RAMP_CASES}
+    nodes["vout_fast1"] = np.interp(t, [1e-6, 2e-6, 25.5e-6], [0, 2.3, 1.85])
+    write_transient(tmp_path, "supply_ramp.raw", t, nodes)
+    with pytest.raises(post.wave.MeasureError, match="still moving"):
+        post.supply_ramp(str(tmp_path))
+
+
+# duty cycle: enable at 1 us, 10 to 1 mA release at 21 us, re-enable from 0.9 V at 59 us
+def write_duty_cycle(folder, first, again, release):
+    t = np.linspace(0, 69e-6, 13801)
+    v = np.interp(t, [0, 1e-6, 1.5e-6, 51e-6, 51.5e-6, 59e-6, 59.5e-6],
+                  [0, 0, 1.8, 1.8, 0.9, 0.9, 1.8])
+    v += bump(t, 1.5e-6, first) + bump(t, 21.1e-6, release, rise=0.2e-6) + bump(t, 59.5e-6, again)
+    write_transient(folder, "duty_cycle.raw", t, {"vout": v})
+
+
+@pytest.mark.parametrize("first, again", [(0.09, 0.036), (0.036, 0.09)])
+def test_duty_cycle_peaks_in_either_order(tmp_path, first, again):
+    write_duty_cycle(tmp_path, first, again, release=0.13)
+    figures = dict(post.duty_cycle(str(tmp_path)))
+    assert figures["enable_peak_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures["first_enable_peak_pct"] == pytest.approx(first / 1.8 * 100, abs=0.01)
+    assert figures["reenable_peak_pct"] == pytest.approx(again / 1.8 * 100, abs=0.01)
+    assert figures["release_peak_mv"] == pytest.approx(130, abs=0.5)
+    assert figures["vout_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_duty_cycle_release_dip_is_no_peak(tmp_path):
+    write_duty_cycle(tmp_path, 0.0, 0.0, release=-0.13)
+    figures = dict(post.duty_cycle(str(tmp_path)))
+    assert figures["release_peak_mv"] == 0.0
+    assert figures["enable_peak_pct"] == 0.0

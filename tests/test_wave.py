@@ -1,10 +1,12 @@
 import math
 
+import numpy as np
 import pytest
 
 from shale_meas.raw import read_raw
-from shale_meas.wave import (MeasureError, crossing_below, overshoot_pct, settling_time,
-                             undershoot, worst_window_error)
+from shale_meas.wave import (MeasureError, crossing_below, overshoot_pct, peak_above,
+                             settled_level, settling_time, undershoot, worst_case,
+                             worst_window_error)
 
 
 def trace(cases, file, node):
@@ -92,3 +94,54 @@ def test_dropout_crossing(cases):
         crossing_below(x, plot["flat"], 1.764)
     with pytest.raises(MeasureError, match="starts below"):
         crossing_below(x[::-1], plot["out"][::-1], 1.764)
+
+
+def ramp_trace():
+    """1.8 V, a 90 mV triangular peak from 2 to 3 us, then a slow drift from 6 us on."""
+    t = np.linspace(0, 10e-6, 10001)
+    v = np.interp(t, [0, 2e-6, 2.5e-6, 3e-6, 6e-6, 10e-6], [1.8, 1.8, 1.89, 1.8, 1.8, 1.9])
+    return t, v
+
+
+def test_settled_level_and_drift():
+    t, v = ramp_trace()
+    assert settled_level(t, v, 4e-6, 6e-6) == pytest.approx(1.8, abs=1e-12)
+    with pytest.raises(MeasureError, match="still moving"):
+        settled_level(t, v, 7e-6, 9e-6)
+    with pytest.raises(MeasureError, match="outside the record"):
+        settled_level(t, v, 9e-6, 11e-6)
+
+
+def test_peak_above_and_its_sign():
+    t, v = ramp_trace()
+    assert peak_above(t, v, 1e-6, 5e-6, 1.8) == pytest.approx(0.09, abs=1e-9)
+    assert peak_above(t, v, 1e-6, 2.25e-6, 1.8) == pytest.approx(0.045, abs=1e-9)
+    assert peak_above(t, 3.6 - v, 1e-6, 5e-6, 1.8) == 0.0
+    with pytest.raises(MeasureError, match="empty"):
+        peak_above(t, v, 5e-6, 1e-6, 1.8)
+
+
+def test_settling_inside_a_window():
+    t, v = ramp_trace()
+    # the peak falls back through 1.8 V + 2% at 2.5 us + 0.5 us * (1 - 36/90)
+    assert settling_time(t, v, 2e-6, tol_pct=2, final=1.8, end=5e-6) == pytest.approx(
+        0.8e-6, rel=1e-6)
+    with pytest.raises(MeasureError, match="still outside the band"):
+        settling_time(t, v, 2e-6, tol_pct=2, final=1.8)
+    assert overshoot_pct(t, v, 1e-6, final=1.8, end=5e-6) == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("figures, expected", [
+    ([("a", 1.0), ("b", 3.0), ("c", 2.0)], (3.0, "b")),
+    ([("c", 2.0), ("b", 3.0), ("a", 1.0)], (3.0, "b")),
+    ([("a", 3.0), ("b", 1.0)], (3.0, "a")),
+])
+def test_worst_case_in_any_order(figures, expected):
+    assert worst_case(figures) == expected
+
+
+def test_worst_case_rejects_empty_and_nan():
+    with pytest.raises(MeasureError, match="no cases"):
+        worst_case([])
+    with pytest.raises(MeasureError, match="not finite"):
+        worst_case([("a", 1.0), ("b", float("nan"))])
