@@ -3,6 +3,13 @@ bias_start: beta-multiplier start-up after enable edges and supply ramps
 .include ../cells/ddcc.spice
 .include ../cells/ddcc_core.spice
 
+* The core's own parts, wired as in ddcc_core. The probes read device currents by name,
+* which the extracted core renumbers, so this bench keeps the schematic.
+.subckt core_parts VIN GND FB REF X XC Z ENB IBLIM RDY SINK
+xbias VIN GND ENB ENA PB PC NB NL NC IBLIM RDY RDN bias
+xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC SINK RDN ddcc
+.ends core_parts
+
 * Three copies of the core run side by side in one transient.
 * xedge: VIN at {vdd}, ENB falls at 2 us, rises at 30 us and falls again at 40 us
 * xfast: ENB low, VIN ramps 0 to {vdd} from 1 us to 2 us
@@ -21,7 +28,7 @@ ccomp vout xc 10p
 viblim iblim 0 1
 xsinkload sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 crdy rdy 0 10f
-xcore VIN 0 fb ref x xc z ENB iblim rdy sink ddcc_core
+xcore VIN 0 fb ref x xc z ENB iblim rdy sink core_parts
 .ends loaded_core
 
 vin_edge vin_edge 0 {vdd}

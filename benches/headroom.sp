@@ -2,6 +2,13 @@ headroom: core alone, supply swept down from 3.3 V
 .include ../cells/bias.spice
 .include ../cells/ddcc.spice
 .include ../cells/ddcc_core.spice
+
+* The core's own parts, wired as in ddcc_core. The probes read device currents by name,
+* which the extracted core renumbers, so this bench keeps the schematic.
+.subckt core_parts VIN GND FB REF X XC Z ENB IBLIM RDY SINK
+xbias VIN GND ENB ENA PB PC NB NL NC IBLIM RDY RDN bias
+xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC SINK RDN ddcc
+.ends core_parts
 .include ../cells/pass_array.spice
 
 * supply, enable and reference
@@ -54,7 +61,7 @@ viblim iblim 0 1
 xsinkload sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 crdy rdy 0 10f
 
-xdut vin 0 fb ref x xc z enb iblim rdy sink ddcc_core
+xdut vin 0 fb ref x xc z enb iblim rdy sink core_parts
 
 .control
 set num_threads=1

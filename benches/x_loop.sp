@@ -99,6 +99,18 @@ if phase_at_fc < -900
   quit
 end
 
+* The margin below reads the phase as a lag from 0 to 360 degrees. A gain peak that turns
+* the phase upward (a second loop around X, such as REF into Y3 and the Y2 soft-start)
+* leaves the phase outside that range, and then no margin is printed.
+if phase_at_fc > 0
+  echo "error: loop phase at the crossing is a lead, so the margin does not apply"
+  quit
+end
+if phase_at_fc < -360
+  echo "error: loop phase at the crossing is beyond one turn"
+  quit
+end
+
 let pm = 180 + phase_at_fc
 let ugf = fc/1e6
 echo "phase_margin_deg = $&pm"

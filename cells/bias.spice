@@ -18,9 +18,12 @@ xsw2 SN2 ENA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 
 * start-up kick
 * The enable edge (or the supply ramp through ENA) couples S high, and MS1 pulls PM down
-* until NB comes up and drains S. Nothing conducts once S is low.
+* until NB comes up and drains S. Nothing conducts once S is low. The resistor sets the
+* kick current from PM's own level, so XMP1 takes it over a little past its final Vsg and
+* the kick is about as strong at ff_hot as at ss_cold.
 xcs ENA S sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xms1 PM S GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA, so PM does not overshoot
+xms1 PM S KR GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrk KR GND GND sky130_fd_pr__res_high_po w=0.35 l=75 $ 70 kOhm
 xms3 S NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xms4 S ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -64,17 +67,17 @@ xfsncp FNC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=5 ad=7.25 as=7.25 pd=5
 xfsncs NC FASTB FNC VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsncd FNCD NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfsncw NC FAST FNCD GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfspcn FPC NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ five units
+xfspcn FPC NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ five units, long so PC does not overshoot
 xfspcs PC FAST FPC GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfspcd FPCD PC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xfspcw PC FASTB FPCD VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ready detector
-* RSP integrates a PB unit through a PC cascode and RSN a mirror of an NB unit through an
-* NC cascode. Each crosses its inverter's threshold about 0.15 us after its side reaches
-* final current, and a side that lags keeps ready low. A late PC leaves the Z push copy
-* off, and a late NC leaves every pull path off while GN winds up, so both gate ready.
-xrdp RDPS PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.5 uA
+* RSP integrates a PM unit through a PC cascode and RSN a mirror of an NB unit through an
+* NC cascode. Each crosses its inverter's threshold about 0.2 us after its side reaches
+* final current. A late PC leaves the Z push copy off and a late NC leaves every pull
+* path off, so both gate ready.
+xrdp RDPS PM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one PM unit
 xrdpc RSP PC RDPS VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrdpcap RSP GND sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
 xrdprst RSP ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

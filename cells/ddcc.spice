@@ -16,7 +16,7 @@ xmtb TB NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.5
 * sees no step, and an empty one starts with half the error, so VG leaves VIN at once and
 * the last half of the rise follows the soft-start. No DC current flows once settled.
 xrss REF Y2S GND sky130_fd_pr__res_high_po w=0.35 l=430 $ 400 kOhm
-xcss Y2S GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xcss Y2S REF sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to REF, so Y2 and Y3 see the same REF above the soft-start pole
 xrtrack Y2S TRK GND sky130_fd_pr__res_high_po w=0.35 l=430 $ as xrss
 xtrack TRK RDN FB GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -62,7 +62,7 @@ MET3_LABEL = (70, 5)
 # wiring rules, with margin over the kit's minimums
 VIA1_SIZE, VIA1_PAD = 0.15, 0.32
 VIA2_SIZE, VIA3_SIZE = 0.2, 0.2
-STUB = 0.3
+STUB = 0.32
 TRACK = 0.4
 TRACK_PITCH = 0.9
 TRUNK_PITCH = 1.0

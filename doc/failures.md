@@ -164,3 +164,75 @@ reads 2.15 us, 136 mV and 54.3 uA.
 - Undershoot, 136 mV at tt: the attempts are in the table of the repeated-step entry.
 - Quiescent current, 54.3 uA at tt: the XC bias is 11 units (16 uA) against the plan's
   10 uA, to move the XC pole (local loop margin entry above).
+
+## Enable sequence
+
+The figures in this part come from `signoff sim signoff/shale_rail.toml BENCH --corner
+CORNER --schematic` runs of the startup, reenable, supply_ramp, bias_start and load_step
+benches during the redesign, unless a sign-off run is named.
+
+**Ready on an overshooting bias.** The first ready-gated version kept the capacitive kick on
+the heavy PB line and boosted every other line from it. PB fell 0.5 V past its final level,
+the boosted lines copied the overshoot, and the ready integrators, charged by those
+currents, fired 0.1 us after EN at tt. The core was released with its XC sink reference
+(GR) at 2.6 V and VOUT peaked at 2.58 V. The multiplier now runs on its own small node PM,
+PB is a buffered copy, and the kick acts on PM alone.
+
+**NC left out of ready.** With only PB, PC and NB watched, ready at ss_cold came while NC
+stood at half its level. Every pull path runs through an NC cascode, so nothing pulled
+VG while GN wound up, and the output then shot to 2.03 V (startup overshoot 15% at
+ss_cold). RSN now charges through an NC cascode, NC gets ten boost units, and its bypass
+went from 2 pF to 1 pF.
+
+**Start-up time at ss_cold.** Each step below was run with the startup bench at 0, 1 and
+10 mA at the three corners; the ss_cold figure at 1 mA is given.
+
+| Attempt | ss_cold, 1 mA | Worst other figure |
+|---|---|---|
+| ready-gated release, boosted lines, two integrators | 4.9 us, 11.3% | ss_cold is the worst |
+| soft-start on Y2, tracking FB until ready | 3.4 us, 2.4% | 0 mA 3.6 us |
+| soft-start from halfway between FB and REF, R_LS halved, X pull limiters doubled | 2.90 us, 4.6% | 0 mA 5.6%, quiescent 59.9 uA |
+| 10 uA VG pull-down while VOUT is below 0.8 V, sink copies at a quarter, R_LS at two thirds | 2.73 us, 3.9% | 0 mA 3.10 us, 5.0% |
+| soft-start capacitor returned to REF, kick through 70 kOhm (as landed) | 2.57 us, 3.3% | 0 mA 2.85 us, 4.4%; ff_hot short re-enable 10.6% |
+
+The ramp of an empty output is limited at ss_cold by the DDCC itself. Once Y1 is far
+from Y2, pair A saturates one way and pair B (Y3 against X) the other way as soon as X is
+about 0.1 V from REF, so the folded output gets no net drive and the X current stops near
+0.1 V / RGM. Z then carries about 16 uA and the output ramps at about 1 V/us through Cc.
+Halving RGM raised that limit but gave 15% overshoot at ss_cold and was not kept.
+
+**Short re-enable at ff_hot.** After a 0.3 us EN low with no load, the kick drives PM far
+past its level at 3.3 V, NB follows through its boost, and ready comes while PB and PC are
+still 0.5 to 1 V from final. The charged output sees the imbalance and peaks 10.6% high.
+A kick current set by a resistor from PM (now in place) halved the PM excursion. An
+inhibit that drains RSP with 0.4 of a PB unit brought the peak to 4.5%, but with it the
+core alone has no DC operating point that ngspice can find (x_loop fails at every corner),
+so it was taken out. The row stays in signoff/pending.
+
+**Supply ramp at ss_cold.** With EN tied to VIN on a 10 us ramp to 2.1 V, ready comes at
+about 1.7 V and the loop starts in dropout. Between 1.7 and 2.0 V the amplifier stacks
+are at their limit and the X stage lags, so the output follows VIN past 1.8 V and peaks
+7.6% high as VIN stops. An undervoltage lockout would have to sit between 1.95 and 2.1 V
+at every corner and was not tried.
+
+**Load release.** The output sink follows the X push current, which turns round in
+0.2 to 0.3 us at ss_cold, while the release peak is over within 0.12 us. The sink
+shortens the recovery (back within 2% in about 1 us) but leaves the peak at 271 mV at
+ss_cold (194 tt, 177 ff_hot). A VG pull-up driven from XC rising was tried and did
+nothing, because at ss_cold XC rises only 0.18 V during a release, below any threshold a
+single device gives. The release row stays in signoff/pending.
+
+**Undershoot after the redesign.** Thirty-one single and combined changes of Cc, Cd, pass
+width, k, RGM, XC bias, NC bypass and cascode size were run with the load_step and loop
+benches at the three corners. None reached 135 mV at every corner with the loop margins,
+quiescent current and PSRR held. The lowest point of the undershoot comes about 20 ns into
+the 100 ns edge, while VG is still crossing the gap between its no-load level and
+conduction, and XC moves with VOUT because the XC cascode needs more Vgs to carry five
+times its current. Only more current in the XC branch (8 to 16 uA, beyond the quiescent
+budget) or a gain-boosted pull cascode would close it. The NC bypass of 1 pF that the start
+needs costs about 9 mV (now 141 / 127 / 162 mV on the schematic).
+
+**Quiescent current.** The first redesign read 63.8 uA at tt. The PB distribution had
+raised every PB unit by 22%, and the sink copies and the level shift added more. PB units
+are back at 1.45 uA, the sink copies run at a quarter of the X stage, and R_LS and R_REF are
+two thirds of their old length (58.1 uA at tt).
