@@ -134,3 +134,58 @@ Second review
        ratio because its current follows VIN by design; that exception stays open.
      - headroom at ss_cold: 320 mV of margin (stacks hold down to 1.78 V), X-stage translinear
        ratio 0.23 of its 3.3 V value there.
+
+Review of the first built regulator
+-----------------------------------
+
+Figures are from the local sign-off run named in the README (core extracted) unless a
+``signoff sim ... --schematic`` run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure now
+   * - 10
+     - Re-enable from a charged output drove VOUT to VIN (3.30 V at ff_hot).
+     - critical
+     - VG held at VIN until the core's ready signal; bias lines boosted to their own
+       levels until ready; soft-start on Y2 from halfway between FB and REF; output sink.
+     - reenable (EN low 0.3 and 20 us, 0, 1 and 10 mA): 16.7% at ss_cold, 7.7% at tt,
+       1.7% at ff_hot, missed and listed. Schematic: 3.2% at ss_cold, 10.6% at ff_hot.
+   * - 11
+     - Enabling into the divider alone overshot 32% at ff_hot, VG rang under the clamp.
+     - critical
+     - The same sequence; the clamp is off until release and sinks 3 uA at most.
+     - startup at 0 and 10 mA: 16.6% at ss_cold with the divider alone, missed; ff_hot
+       0.01%. The clamp's own stability bench is not built (signoff/pending).
+   * - 12
+     - A supply ramp with EN tied high overshot 10 to 12% at ss_cold.
+     - major
+     - Ready gating and the output sink.
+     - supply_ramp (1 and 10 us, 0, 1 and 10 mA): 8.7% at ss_cold, missed; the loop
+       starts in dropout near 1.7 V (doc/failures.md).
+   * - 13
+     - A 10 to 0 mA release overshot 267 mV at ss_cold and nothing pulled VOUT down.
+     - major
+     - Output sink, 200 times the X push current beyond a 1.5% band; project row.
+     - load_step release: 283 mV at ss_cold, 206 mV at tt, missed; the sink shortens
+       the recovery but acts after the peak (doc/failures.md).
+   * - 14
+     - Start-up at ss_cold rode on a bias overshoot and had no margin.
+     - major
+     - Designed sequence: kick through a resistor, boosted lines, integrating ready,
+       soft-start, 10 uA VG pull-down while VOUT is low.
+     - startup at 1 mA: 4.59 us at ss_cold extracted, missed (schematic 2.57 us);
+       bias_start 0.76 us at ss_cold (``signoff sim``, schematic parts).
+   * - 15
+     - Benches started from the easy state and x_loop and headroom had the wrong loads.
+     - minor
+     - New reenable and supply_ramp benches, startup at 0 and 10 mA, release and duty
+       cycle peaks; x_loop loads Z with the pass array, Cd and Cc; headroom holds Z at the
+       10 mA gate level.
+     - x_loop 57.6 deg at tt (62.4 ss_cold, 68.4 ff_hot); headroom 400 mV at ss_cold.

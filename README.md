@@ -46,40 +46,71 @@ cascode, so a falling output pulls the pass gate down at once.
 | enable | cells/enable.spice | EN stage, ENB, VG pull-up, replica-sensed inrush limit |
 | ldo | cells/ldo.spice | the top level: the four blocks, Cc = 15 pF (VOUT to XC) and Cd = 1.5 pF (VOUT to VG); ldo_open is the same with VG and FB split for the loop bench |
 
+## Start-up
+
+EN releases the bias first. The beta multiplier runs on its own small node (PM) and is
+kicked through a resistor, so the kick is about equally strong at every corner. PB, NB,
+NL, NC and PC get ten or five times their own current until the core is ready, and land
+near their final levels. Ready (RDY) comes from two integrators, one fed through a PC
+cascode and one through an NC cascode, so a lagging cascode line holds it low. Until ready
+the enable block holds VG at VIN and keeps the VG clamp off. At ready the soft-start
+reference on Y2 starts halfway between FB and REF and settles onto REF with 0.4 us, so a
+charged output sees no step. While VOUT is below about 0.8 V a 10 uA pull-down walks VG
+to conduction. An output sink, driven by the X push current beyond a band of about 1.5%,
+pulls VOUT down after a release, a re-enable or a supply ramp, and draws leakage only in
+regulation. On the schematic the output is within 2% 2.6 us after enable at ss_cold and
+within 2.0 us at tt and ff_hot at 0, 1 and 10 mA. With the core extracted it is not:
+ss_cold takes 4.6 us and overshoots 15%, and tt overshoots 7.5% (see the table and
+signoff/pending).
+
 ## Results
 
-Every figure below is from the schematic: no block is drawn or extracted yet, so the
-undershoot row, which the specification states for the extracted core, is judged here on
-the schematic too. The table comes from `.ci/run` on a clean clone of commit 8a4bc52,
-run on 2026-12-24 (354 s wall time on 8 cores), whose `signoff run
-signoff/shale_rail.toml` ended in SIGNOFF OPEN. It was typed out by
-`tools/results_table.py` from that run's spec/table.md and spec/values.csv; the tt
-column is the worst typical-corner value of each row. Missed rows stand in
-signoff/pending with the attempts made in doc/failures.md. PSRR and the model undershoot
-are stretch rows.
+The core (ddcc_core) is drawn by layout/ddcc_core.py, clean in Magic and KLayout DRC and
+matched in netgen LVS by `signoff run signoff/ddcc_core.toml`, and every whole-regulator
+row below simulates its Magic extraction. The other blocks are schematics. The table was
+typed out by `tools/results_table.py` from a local `signoff run signoff/shale_rail.toml`
+on the working tree that became commit d6e44a4 (2026-12-24, 25 min on 8 cores), which
+ended in SIGNOFF FAIL only because its pending list was not yet written. In that run the
+bias_start and headroom benches failed to measure, because they probed devices of the
+extracted core by name; they now instantiate the core's schematic parts and read 0.76 us
+and 400 mV at ss_cold with `signoff sim`. No clean-clone CI run of the final commit had
+finished when this table was written. The tt column is the worst typical-corner value of
+each row. Missed rows stand in signoff/pending with the attempts in doc/failures.md. The
+core's own row, core_offset, reads 9.75 mV at ff_hot against 9 mV (30 samples at each
+corner, extracted) and is pending too.
 
 | Row | Limit | tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, typical corner alone | at most 2 | 0.06385 | 0.063847 | % | tt | met on the schematic |
-| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.06385 | 0.069316 | % | ff_hot | met on the schematic |
-| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.0405 | 0.212 | % | ff_hot vdd=3.3 | met on the schematic |
-| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.539 | 2.0145 | % | ff_hot vdd=3.3 sample 13 | missed on the schematic |
-| Dropout at 10 mA, slow corner, -40 C | at most 250 | stated at ss_cold | 132.94 | mV | ss_cold | met on the schematic |
-| Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, every corner | at most 150 | 136 | 152.87 | mV | ff_hot | missed on the schematic |
-| Enable to within 2% of final output at 1 mA load | at most 3 | 2.146 | 2.9043 | us | ss_cold | met on the schematic |
-| Output overshoot after enable at 1 mA load | at most 5 | 0.001015 | 2.5436 | % | ff_hot | met on the schematic |
-| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 47.99 | 46.813 | deg | ff_hot iload=1m | met on the schematic |
-| Input current with no load, reference excluded, typical corner, 27 C | at most 60 | 54.33 | 54.325 | uA | tt | met on the schematic |
-| Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.041468 | uA | ff_hot | met on the schematic |
-| Supply rejection at 100 kHz, 10 mA load | at least 30 | 30.73 | 24.395 | dB | ss_cold | missed on the schematic (stretch) |
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, typical corner alone | at most 2 | 0.03948 | 0.039484 | % | tt | met on the schematic |
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.03948 | 0.057338 | % | ff_hot | met on the schematic |
+| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.05167 | 0.17878 | % | ff_hot vdd=3.3 | met on the schematic |
+| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.614 | 1.6575 | % | ff_hot vdd=3.3 sample 29 | met on the schematic |
+| Dropout at 10 mA, slow corner, -40 C | at most 250 | stated at ss_cold | 132.6 | mV | ss_cold | met on the schematic |
+| Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, every corner | at most 150 | 143.5 | 166.94 | mV | ff_hot | missed on the schematic |
+| Enable to within 2% of final output at 1 mA load | at most 3 | 2.38 | 4.5943 | us | ss_cold | missed on the schematic |
+| Output overshoot after enable at 1 mA load | at most 5 | 7.48 | 15.42 | % | ss_cold | missed on the schematic |
+| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 47.76 | 47.457 | deg | ff_hot iload=1m | met on the schematic |
+| Input current with no load, reference excluded, typical corner, 27 C | at most 60 | 56.95 | 56.953 | uA | tt | met on the schematic |
+| Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.041575 | uA | ff_hot | met on the schematic |
+| Supply rejection at 100 kHz, 10 mA load | at least 30 | 28.51 | 22.902 | dB | ss_cold | missed on the schematic (stretch) |
 | Worst undershoot over the long duty-cycled burst record, Verilog-A model | at most 80 | not measured |  | mV |  | not measured (stretch) |
-| Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 59.42 | 59.417 | deg | tt | met |
-| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.08113 | 0.21232 | us | ss_cold | met on the schematic |
-| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | 320 | mV | ss_cold | met on the schematic |
+| Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 57.64 | 57.637 | deg | tt | met on the schematic |
+| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | not measured |  | us |  | not measured |
+| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | not measured |  | mV |  | not measured |
 | Verilog-A model against the transistors on load-step undershoot, same corner | at most 15 | not measured |  | % |  | not measured |
-| Smallest settled pass current with the output held low, every corner | at least 20 | 24.94 | 23.948 | mA | ss_cold | met on the schematic |
-| Largest settled pass current with the output held low, every corner | at most 60 | 34.11 | 49.876 | mA | ff_hot | met on the schematic |
-| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 0.4255 | 0.42546 | % | tt | met on the schematic |
+| Smallest settled pass current with the output held low, every corner | at least 20 | 24.41 | 24.407 | mA | tt | met on the schematic |
+| Largest settled pass current with the output held low, every corner | at most 60 | 37.43 | 55.037 | mA | ff_hot | met on the schematic |
+| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 0.3426 | 0.34262 | % | tt | met on the schematic |
+| Enable to within 2% of final output with the divider alone and at 10 mA | at most 3 | 2.814 | 4.6197 | us | ss_cold iload=10m | missed on the schematic |
+| Output overshoot after enable with the divider alone and at 10 mA | at most 5 | 8.462 | 16.635 | % | ss_cold iload=0 | missed on the schematic |
+| Output peak above final after EN low for 0.3 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 7.663 | 16.652 | % | ss_cold | missed on the schematic |
+| Re-enable edge to within 2% of final output from a charged output, 0, 1 and 10 mA, worst case | at most 3 | 2.595 | 4.534 | us | ss_cold | missed on the schematic |
+| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 4.277 | 8.693 | % | ss_cold | missed on the schematic |
+| Output peak above the settled no-load level after each 10 to 0 mA release with a 100 ns edge, worst release | at most 150 | 205.8 | 283.37 | mV | ss_cold | missed on the schematic |
+| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 7.475 | 15.422 | % | ss_cold | missed on the schematic |
+| Output peak above the settled 1 mA level after the 10 to 1 mA release of the duty cycle | at most 150 | 122.1 | 189.09 | mV | ss_cold | missed on the schematic |
+
+![Layout of ddcc_core](doc/ddcc_core_layout.png)
 
 ![Start-up at 1 mA, tt](doc/startup_tt.png)
 
@@ -87,7 +118,7 @@ are stretch rows.
 
 ![Loop gain at both cuts, tt](doc/loop_tt.png)
 
-The three plots were drawn by tools/plots.py from the raw files of the same run (`make
+The three plots were drawn by tools/plots.py from the raw files of an earlier run, before the enable sequence was redesigned, and have not been redrawn (`make
 plots` runs it on the last local sign-off run).
 
 ## Building and testing
@@ -104,6 +135,8 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make tables` | gm/ID and fT tables from the PDK models into build/tables/ |
 | `make sizing` | first-cut sizes from the tables, with the reason for each |
 | `make plots` | the README plots from the last local `signoff run` |
+| `make layout` | draws the core into build/gds/ddcc_core.gds (needs Magic and `$PDK_ROOT`) |
+| `make layout-png` | the layout picture doc/ddcc_core_layout.png |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
