@@ -47,11 +47,15 @@ clean:
 plots: venv
 	$(VPY) tools/plots.py build/signoff/shale_rail/spec doc
 
-# layout core, drawn from its netlist, and its picture
-.PHONY: layout layout-png
+# layout core, drawn from its netlist, its picture and its wiring capacitance per net
+.PHONY: layout layout-png wire-caps
 
 layout: venv
 	$(VPY) layout/ddcc_core.py
 
 layout-png: layout
 	$(VPY) layout/plot_layout.py build/gds/ddcc_core.gds doc/ddcc_core_layout.png
+
+wire-caps: layout
+	signoff extract signoff/ddcc_core.toml
+	$(VPY) tools/wire_caps.py build/extracted/ddcc_core.spice $(NETS)

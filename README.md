@@ -137,6 +137,7 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make plots` | the README plots from the last local `signoff run` |
 | `make layout` | draws the core into build/gds/ddcc_core.gds (needs Magic and `$PDK_ROOT`) |
 | `make layout-png` | the layout picture doc/ddcc_core_layout.png |
+| `make wire-caps` | extracts the core and prints the wiring capacitance of each net (`NETS="xbias_rsp xamp_o"` for some) |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
