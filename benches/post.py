@@ -168,9 +168,61 @@ def loop_margins(folder):
     return figures
 
 
+# VG clamp: 25 uA forced into the output from 14 us, 0.2 uA into VG at 50 us and out at 55 us;
+# each edge's final level is read over the last microsecond of its window
+CLAMP_HELD = (46e-6, 50e-6)
+CLAMP_EDGES = [("up", 50e-6, 55e-6), ("down", 55e-6, 60e-6)]
+CLAMP_FINAL = 1e-6
+CLAMP_BAND = 0.1
+CLAMP_LEAST = 0.1e-6
+CLAMP_LEAST_SHARE = 0.5
+
+
+def clamp_stability(folder):
+    t, vg, vout, clamp, step = transient(folder, "clamp_stability.raw",
+                                         "xdut.vg", "vout", "iclamp", "istep")
+    held = wave.window_mean(t, clamp, *CLAMP_HELD)
+    if held < CLAMP_LEAST:
+        raise wave.MeasureError(f"the clamp sinks {held * 1e9:.3g} nA before the steps, so it "
+                                f"is not holding VG")
+
+    ratios, settles, finals = [], [], {}
+    for label, edge, end in CLAMP_EDGES:
+        final = wave.settled_level(t, vg, end - CLAMP_FINAL, end)
+        _, _, ratio = wave.ringing(t, vg, edge, end, final)
+        largest = max(wave.peak_above(t, vg, edge, end, final),
+                      wave.peak_above(t, -vg, edge, end, -final))
+        settle = wave.settling_time(t, vg, edge, tol_abs=CLAMP_BAND * largest, final=final,
+                                    end=end)
+        ratios.append((label, ratio * 100))
+        settles.append((label, settle * 1e9))
+        finals[label] = [final] + [wave.window_mean(t, current, end - CLAMP_FINAL, end)
+                                   for current in (clamp, step)]
+
+    # share of the step that the clamp takes, and its transconductance from VG
+    vg_up, clamp_up, step_up = finals["up"]
+    vg_rise = vg_up - wave.settled_level(t, vg, *CLAMP_HELD)
+    step_rise = step_up - wave.window_mean(t, step, *CLAMP_HELD)
+    if step_rise <= 0 or vg_rise <= 0:
+        raise wave.MeasureError("the step into VG did not raise it")
+    share = (clamp_up - held) / step_rise
+    if share < CLAMP_LEAST_SHARE:
+        raise wave.MeasureError(f"the clamp takes {share * 100:.3g}% of the step into VG, so "
+                                f"the response is not the clamp loop's")
+
+    figures = [("ring_pct", wave.worst_case(ratios)[0]),
+               ("settle_ns", wave.worst_case(settles)[0]),
+               ("clamp_ua", held * 1e6), ("clamp_share_pct", share * 100),
+               ("clamp_gm_us", (clamp_up - held) / vg_rise * 1e6),
+               ("vout_v", wave.window_mean(t, vout, *CLAMP_HELD))]
+    figures += [(f"ring_{label}_pct", value) for label, value in ratios]
+    figures += [(f"settle_{label}_ns", value) for label, value in settles]
+    return figures
+
+
 BENCHES = {"startup": startup, "duty_cycle": duty_cycle, "load_step": load_step,
            "dropout": dropout, "loop": loop_margins, "reenable": reenable,
-           "supply_ramp": supply_ramp}
+           "supply_ramp": supply_ramp, "clamp_stability": clamp_stability}
 
 
 def main():

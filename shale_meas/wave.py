@@ -1,4 +1,4 @@
-"""Time-domain figures: settling, overshoot, peaks, undershoot, window error, dropout crossing."""
+"""Time-domain figures: settling, overshoot, peaks, ringing, undershoot, window error, dropout."""
 
 import numpy as np
 
@@ -145,6 +145,48 @@ def overshoot_pct(t, v, start, final=None, tail_fraction=0.1, end=None):
     _check_inside(t, start, stop, "overshoot window")
     _, values = _window(t, v, start, stop)
     return max(0.0, (values.max() - final) / abs(final) * 100)
+
+
+def ringing(t, v, start, end, final, floor_fraction=0.05):
+    """The first two peaks of v about final after a disturbance at start, and their ratio.
+
+    The deviation from final is cut into lobes of alternating sign, and each lobe's peak is
+    its largest deviation. A new lobe begins only once the deviation passes floor_fraction of
+    the largest deviation on the other side, so a slow drift or solver noise near final makes
+    no peak. A first lobe that only shrinks from its value at start is the offset left by a
+    step, not a peak. Returns (first, second, ratio) with the peaks as signed deviations;
+    second and ratio are zero when the first peak has no successor, and all three are zero
+    when the deviation only decays.
+    """
+    t, v = _check_record(t, v)
+    _check_inside(t, start, end, "ringing window")
+    if not 0 < floor_fraction < 1:
+        raise MeasureError("floor fraction must be in (0, 1)")
+    _, values = _window(t, v, start, end)
+    deviation = values - final
+    largest = np.abs(deviation).max()
+    if largest == 0:
+        raise MeasureError(f"no deviation from {final:g} between {start:g} and {end:g} s")
+    floor = floor_fraction * largest
+
+    lobes = []
+    sign = 0.0
+    for index, value in enumerate(deviation):
+        side = np.sign(value)
+        if abs(value) >= floor and side != sign:
+            sign = side
+            lobes.append([index, value])
+        elif sign != 0 and side == sign and abs(value) > abs(lobes[-1][1]):
+            lobes[-1] = [index, value]
+
+    peaks = [value for _, value in lobes]
+    if lobes and lobes[0][0] == 0:
+        peaks = peaks[1:]
+    if not peaks:
+        return 0.0, 0.0, 0.0
+    if len(peaks) == 1:
+        return peaks[0], 0.0, 0.0
+    return peaks[0], peaks[1], abs(peaks[1] / peaks[0])
 
 
 def undershoot(t, v, t_step, before_window, t_end=None):

@@ -211,3 +211,59 @@ def test_duty_cycle_release_dip_is_no_peak(tmp_path):
     figures = dict(post.duty_cycle(str(tmp_path)))
     assert figures["release_peak_mv"] == 0.0
     assert figures["enable_peak_pct"] == 0.0
+
+
+# VG clamp bench: VG steps up with zeta 0.2 and back with zeta 0.4 (tests/cases/make_cases.py)
+def clamp_settle_ns(edge, zeta, band=0.1e-3):
+    """Last exit of a 1 mV second-order step from the band around its final level."""
+    t = np.linspace(edge, edge + 5e-6, 500001)
+    response, _ = make_cases.second_order(t, edge, zeta)
+    outside = np.nonzero(np.abs(1 - response) * 1e-3 > band)[0]
+    return (t[outside[-1]] - edge) * 1e9
+
+
+def test_clamp_stability_figures(cases):
+    figures = dict(post.clamp_stability(str(cases)))
+    up, down = make_cases.peak_ratio(0.2) * 100, make_cases.peak_ratio(0.4) * 100
+    assert figures["ring_up_pct"] == pytest.approx(up, rel=1e-3)
+    assert figures["ring_down_pct"] == pytest.approx(down, rel=1e-3)
+    assert figures["ring_pct"] == figures["ring_up_pct"]
+    assert figures["settle_up_ns"] == pytest.approx(clamp_settle_ns(50e-6, 0.2), abs=0.5)
+    assert figures["settle_down_ns"] == pytest.approx(clamp_settle_ns(55e-6, 0.4), abs=0.5)
+    assert figures["settle_ns"] == figures["settle_up_ns"]
+    assert figures["clamp_ua"] == pytest.approx(1.0)
+    assert figures["clamp_share_pct"] == pytest.approx(95, abs=0.01)
+    assert figures["clamp_gm_us"] == pytest.approx(190, abs=0.1)
+    assert figures["vout_v"] == pytest.approx(1.82)
+
+
+def write_clamp(folder, **options):
+    vectors = make_cases.clamp_stability(**options)
+    data = make_cases.raw_plot("Transient Analysis", vectors, binary=True)
+    (folder / "clamp_stability.raw").write_bytes(data)
+
+
+def test_clamp_stability_takes_the_worse_edge(tmp_path):
+    write_clamp(tmp_path, zeta_up=0.4, zeta_down=0.2)
+    figures = dict(post.clamp_stability(str(tmp_path)))
+    assert figures["ring_pct"] == pytest.approx(make_cases.peak_ratio(0.2) * 100, rel=1e-3)
+    assert figures["ring_pct"] == figures["ring_down_pct"]
+    assert figures["settle_ns"] == figures["settle_down_ns"]
+
+
+def test_clamp_stability_fails_with_the_clamp_idle(tmp_path):
+    write_clamp(tmp_path, clamp=1e-9, share=0.0)
+    with pytest.raises(post.wave.MeasureError, match="not holding VG"):
+        post.clamp_stability(str(tmp_path))
+
+
+def test_clamp_stability_fails_when_another_loop_takes_the_step(tmp_path):
+    write_clamp(tmp_path, share=0.3)
+    with pytest.raises(post.wave.MeasureError, match="not the clamp loop"):
+        post.clamp_stability(str(tmp_path))
+
+
+def test_clamp_stability_fails_when_still_ringing(tmp_path):
+    write_clamp(tmp_path, zeta_down=0.01)
+    with pytest.raises(post.wave.MeasureError, match="still outside the band"):
+        post.clamp_stability(str(tmp_path))

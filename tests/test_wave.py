@@ -4,9 +4,11 @@ import numpy as np
 import pytest
 
 from shale_meas.raw import read_raw
-from shale_meas.wave import (MeasureError, crossing_below, overshoot_pct, peak_above,
+from shale_meas.wave import (MeasureError, crossing_below, overshoot_pct, peak_above, ringing,
                              settled_level, settling_time, undershoot, worst_case,
                              worst_window_error)
+
+import make_cases  # on the path through conftest
 
 
 def trace(cases, file, node):
@@ -145,3 +147,37 @@ def test_worst_case_rejects_empty_and_nan():
         worst_case([])
     with pytest.raises(MeasureError, match="not finite"):
         worst_case([("a", 1.0), ("b", float("nan"))])
+
+
+@pytest.mark.parametrize("node", ["step", "kick"])
+def test_ringing_ratio_of_a_second_order_loop(cases, node):
+    t, v = trace(cases, "ringing.raw", node)
+    first, second, ratio = ringing(t, v, 1e-6, 5e-6, 1.8)
+    assert ratio == pytest.approx(make_cases.peak_ratio(0.2), rel=1e-4)
+    assert first > 0 > second
+
+
+def test_ringing_skips_the_offset_of_a_step(cases):
+    t, v = trace(cases, "ringing.raw", "step")
+    first, _, _ = ringing(t, v, 1e-6, 5e-6, 1.8)
+    assert first == pytest.approx(0.01 * make_cases.peak_ratio(0.2), rel=1e-4)
+
+
+def test_no_ringing_when_critically_damped(cases):
+    t, v = trace(cases, "ringing.raw", "slow")
+    assert ringing(t, v, 1e-6, 5e-6, 1.8) == (0.0, 0.0, 0.0)
+
+
+def test_ringing_ignores_a_ripple_below_the_floor(cases):
+    t, v = trace(cases, "ringing.raw", "wiggle")
+    assert ringing(t, v, 1e-6, 5e-6, 1.8) == (0.0, 0.0, 0.0)
+    _, _, ratio = ringing(t, v, 1e-6, 5e-6, 1.8, floor_fraction=0.01)
+    assert ratio > 0.5
+
+
+def test_ringing_fails_without_a_deviation(cases):
+    t, v = trace(cases, "ringing.raw", "kick")
+    with pytest.raises(MeasureError, match="no deviation"):
+        ringing(t, v, 0.1e-6, 0.9e-6, 1.8)
+    with pytest.raises(MeasureError, match="outside the record"):
+        ringing(t, v, 1e-6, 6e-6, 1.8)

@@ -114,6 +114,55 @@ def dropout():
     return {"v(v-sweep)": vin, "v(out)": out, "v(flat)": np.full_like(vin, 1.8)}
 
 
+# ringing about a final level
+# second-order responses at 5 MHz from 1 us: v(step) settles from 10 mV below its final 1.8 V
+# with zeta 0.2, v(kick) is kicked from 1.8 V and comes back with zeta 0.2, v(slow) settles
+# critically damped, and v(wiggle) is v(slow) with a 0.2 mV ripple that never dies
+RING_HZ = 5e6
+
+
+def second_order(t, start, zeta, frequency=RING_HZ):
+    """Unit step response and impulse shape (peak near 1) of a second-order loop from start."""
+    omega = 2 * np.pi * frequency
+    age = np.clip(t - start, 0, None)
+    if zeta >= 1:
+        step = 1 - np.exp(-omega * age) * (1 + omega * age)
+        kick = omega * age * np.exp(1 - omega * age)
+        return step, kick
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    decay = np.exp(-zeta * omega * age)
+    step = 1 - decay * (np.cos(damped * age) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * age))
+    return step, decay * np.sin(damped * age)
+
+
+def peak_ratio(zeta):
+    """Ratio of each peak of a second-order response to the one before it."""
+    return np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+
+
+def ringing():
+    t = np.concatenate((np.linspace(0, 1e-6, 101)[:-1], np.linspace(1e-6, 5e-6, 40001)))
+    step, kick = second_order(t, 1e-6, 0.2)
+    slow, _ = second_order(t, 1e-6, 1.0)
+    ripple = 0.2e-3 * np.sin(2 * np.pi * 0.3e6 * t) * (t > 1e-6)
+    return {"time": t, "v(step)": 1.79 + 0.01 * step, "v(kick)": 1.8 + 0.01 * kick,
+            "v(slow)": 1.79 + 0.01 * slow, "v(wiggle)": 1.79 + 0.01 * slow + ripple}
+
+
+# VG clamp bench
+# the layout of benches/clamp_stability.sp: VG at 2.4 V and 1 uA in the clamp before 50 us;
+# 0.2 uA into VG from 50 to 55 us lifts VG by 1 mV with zeta_up and the clamp takes share
+# of it, and VG comes back with zeta_down
+def clamp_stability(zeta_up=0.2, zeta_down=0.4, clamp=1e-6, share=0.95):
+    t = np.concatenate((np.linspace(0, 49e-6, 4901)[:-1], np.linspace(49e-6, 60.5e-6, 11501)))
+    up, _ = second_order(t, 50e-6, zeta_up)
+    down, _ = second_order(t, 55e-6, zeta_down)
+    response = up - down
+    step = 0.2e-6 * np.interp(t, [50e-6, 50.001e-6, 55e-6, 55.001e-6], [0, 1, 1, 0])
+    return {"time": t, "v(vout)": np.full_like(t, 1.82), "v(xdut.vg)": 2.4 + 1e-3 * response,
+            "i(iclamp)": clamp + share * 0.2e-6 * response, "i(istep)": step}
+
+
 # Tian probe from a Thevenin loop
 # the driving side is e = -G v(y) behind Zo, the loaded side is Zl to ground, and G is chosen
 # so that the return ratio is the wanted T; the vectors are v(y) and i(vi) under the names
@@ -173,6 +222,8 @@ def main(folder):
     write(folder, "startup.raw", [("Transient Analysis", startup())], binary=True)
     write(folder, "windows_ascii.raw", [("Transient Analysis", windows())], binary=False)
     write(folder, "dropout.raw", [("DC transfer characteristic", dropout())], binary=True)
+    write(folder, "ringing.raw", [("Transient Analysis", ringing())], binary=True)
+    write(folder, "clamp_stability.raw", [("Transient Analysis", clamp_stability())], binary=True)
     write(folder, "loop_single_pole.raw", [("AC Analysis", single_pole())], binary=True)
     write(folder, "loop_two_pole.raw", [("AC Analysis", two_pole())], binary=True)
     write(folder, "loop_two_pole_ascii.raw", [("AC Analysis", two_pole())], binary=False)
