@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""First-cut W and L for the shale-rail devices from the gm/ID tables of tools/tables.py."""
+"""First-cut W and L for the shale-rail devices from the gm/ID tables of tools/tables.py,
+beside the sizes that cells/*.spice now draw."""
 
 import argparse
 import csv
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +13,9 @@ import numpy as np
 
 MIN_MATCHED_AREA = 50.0
 MIN_WIDTH = {"pfet_g5v0d10v5": 0.42, "nfet_g5v0d10v5": 0.42, "nfet_05v0_nvt": 1.0}
+
+# a drawn W or L more than this fraction away from the first cut is a move
+MOVE_TOLERANCE = 0.1
 
 
 @dataclass
@@ -25,46 +30,91 @@ class Role:
     table: str = "tt_27"
     matched: bool = False
     reason: str = ""
+    cell: str = ""
+    units: tuple = ()
 
 
 # currents follow the typical current budget: 1.5 uA tails, 3 uA folding sources, 1.5 uA
 # folded branches, 2 uA in X, k = 2 copies, 10 uA in the XC cascode, 1 uA bias branches
 ROLES = [
     Role("input pair", "nfet_05v0_nvt", 0.75e-6, 8, gm_id=26, matched=True,
-         reason="weak inversion for gm, area for offset"),
+         reason="weak inversion for gm, area for offset",
+         cell="ddcc", units=("xmy1",)),
     Role("tail sink", "nfet_g5v0d10v5", 1.5e-6, 4, gm_id=8,
-         reason="strong inversion, low Vdsat at the 0.9 V tail"),
+         reason="strong inversion, low Vdsat at the 0.9 V tail",
+         cell="ddcc", units=("xmta",)),
     Role("folding source", "pfet_g5v0d10v5", 3e-6, 8, gm_id=8, matched=True,
-         reason="strong inversion keeps its offset share small"),
+         reason="strong inversion keeps its offset share small",
+         cell="ddcc", units=("xmf1a", "xmf1b")),
     Role("folding cascode", "pfet_g5v0d10v5", 1.5e-6, 1, gm_id=14,
-         reason="moderate inversion, small Vdsat"),
+         reason="moderate inversion, small Vdsat",
+         cell="ddcc", units=("xmc1",)),
     Role("low-side mirror", "nfet_05v0_nvt", 1.5e-6, 16, gm_id=8, matched=True,
-         reason="strong inversion, native Vgs fits 0.44 V"),
+         reason="strong inversion, native Vgs fits 0.44 V",
+         cell="ddcc", units=("xmmd",)),
     Role("X push", "pfet_g5v0d10v5", 2e-6, 4, gm_id=12, matched=True,
-         reason="matches its Z copy, moderate inversion for speed"),
+         reason="matches its Z copy, moderate inversion for speed",
+         cell="ddcc", units=("xmpu",)),
     Role("X pull", "nfet_05v0_nvt", 2e-6, 16, gm_id=8, matched=True,
-         reason="matches its Z copy, strong inversion"),
+         reason="matches its Z copy, strong inversion",
+         cell="ddcc", units=("xmpd",)),
     Role("X push cascode", "pfet_g5v0d10v5", 2e-6, 1, gm_id=14,
-         reason="line rejection for X"),
+         reason="line rejection for X",
+         cell="ddcc", units=("xmpuc",)),
     Role("Z push copy", "pfet_g5v0d10v5", 4e-6, 4, gm_id=12, matched=True,
-         reason="k = 2 copy of X push"),
+         reason="k = 2 copy of X push",
+         cell="ddcc", units=("xmpz1", "xmpz2")),
     Role("Z pull copy", "nfet_05v0_nvt", 4e-6, 16, gm_id=8, matched=True,
-         reason="k = 2 copy of X pull"),
+         reason="k = 2 copy of X pull",
+         cell="ddcc", units=("xmnz1", "xmnz2")),
     Role("Z push cascode", "pfet_g5v0d10v5", 4e-6, 1, gm_id=14,
-         reason="output resistance for 60 dB at VG"),
+         reason="output resistance for 60 dB at VG",
+         cell="ddcc", units=("xmpzc",)),
     Role("XC cascode", "nfet_g5v0d10v5", 10e-6, 0.5, gm_id=15,
-         reason="short, so the XC pole stays far above 350 MHz"),
+         reason="short, so the XC pole stays far above 350 MHz",
+         cell="ddcc", units=("xmnzc",)),
     Role("translinear feed", "pfet_g5v0d10v5", 2e-6, 4, gm_id=8,
-         reason="sets X quiescent current"),
+         reason="sets X quiescent current",
+         cell="ddcc", units=("xmpr",)),
     Role("bias mirror", "pfet_g5v0d10v5", 1e-6, 8, gm_id=8, matched=True,
-         reason="beta multiplier top, strong inversion"),
+         reason="beta multiplier top, strong inversion",
+         cell="bias", units=("xmp1",)),
     Role("bias native unit", "nfet_05v0_nvt", 1e-6, 4, gm_id=15,
-         reason="beta multiplier lower pair, unit side"),
+         reason="beta multiplier lower pair, unit side",
+         cell="bias", units=("xmn2",)),
     Role("pass device", "pfet_g5v0d10v5", 10e-3, 0.5, vgs=1.6, vds=0.25, table="ss_-40",
-         reason="10 mA at 250 mV dropout, VG at 0.45 V, VIN 2.05 V"),
+         reason="10 mA at 250 mV dropout, VG at 0.45 V, VIN 2.05 V",
+         cell="pass_array", units=tuple(f"xpass{index}" for index in range(10))),
     Role("replica", "pfet_g5v0d10v5", 10e-6, 0.5, vgs=1.6, vds=0.25, table="ss_-40",
-         reason="1/1000 of the pass device, same bias"),
+         reason="1/1000 of the pass device, same bias",
+         cell="pass_array", units=("xreplica",)),
 ]
+
+# why the cells moved away from the first cut, from the comments beside the devices in
+# cells/*.spice and from doc/failures.md; one entry for every role that moved
+MOVES = {
+    "input pair": "50 um2 matched (cell comment), 1 uA a side from the 2 uA tails",
+    "tail sink": "2 uA tails, raised from 1 uA to speed up the X follower (doc/failures.md)",
+    "folding source": "two identical 10/5 units, because mirrors of mixed widths gave the "
+                      "24 mV offset (doc/failures.md)",
+    "folding cascode": "drawn as the core's 10/5 PMOS unit; no note gives another reason",
+    "low-side mirror": "strong inversion (cell comment) at 50 um2, with a native cascode "
+                       "against the ff_hot offset (doc/failures.md)",
+    "X push": "cut from 98 to 50 um2 to raise the X follower crossing (doc/failures.md)",
+    "X pull": "cut from 98 to 50 um2 with the X push (doc/failures.md)",
+    "X push cascode": "drawn as the core's 10/5 PMOS unit; no note gives another reason",
+    "Z push copy": "two units of the X push, cut with it to 50 um2 (doc/failures.md)",
+    "Z pull copy": "two units of the X pull, cut with it to 50 um2 (doc/failures.md)",
+    "Z push cascode": "also carries the 16 uA XC source (cell comments), five times the "
+                      "first-cut current",
+    "XC cascode": "carries the 16 uA XC bias, raised for the local loop margin; wider gates "
+                  "coupled XC onto NC and raised the undershoot (doc/failures.md)",
+    "translinear feed": "three quarters of the push's W/L (cell comment), so the translinear "
+                        "loop sets the X current",
+    "bias mirror": "0.5 uA a branch at 1 uA per square (cell comments), half the first-cut "
+                   "current",
+    "bias native unit": "weak inversion, K = 4 against xmn1 (cell comments)",
+}
 
 
 class SizingError(Exception):
@@ -125,13 +175,108 @@ def size(role, folder):
             "vgs": point["vgs_v"], "ft": point["ft_hz"], "area": width * role.length}
 
 
+# drawn sizes
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments removed."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$", 1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:].strip()
+        else:
+            lines.append(text)
+    return lines
+
+
+def read_cells(folder):
+    """Every kit transistor in folder/*.spice as {(subckt, instance): (model, w, l, m)}."""
+    devices = {}
+    paths = sorted(Path(folder).glob("*.spice"))
+    if not paths:
+        raise SizingError(f"no cells in {folder}")
+    for path in paths:
+        subckt = None
+        for line in spice_lines(path):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                subckt = words[1]
+            elif keyword == ".ends":
+                subckt = None
+            elif keyword.startswith("x") and subckt is not None:
+                nodes = [word for word in words[1:] if "=" not in word]
+                model = nodes[-1] if nodes else ""
+                if not re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+                    continue
+                values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                try:
+                    size = [float(values[key]) for key in ("w", "l")]
+                    count = float(values.get("m", values.get("mult", 1)))
+                except (KeyError, ValueError):
+                    raise SizingError(f"{path.name}: {words[0]} has no readable w and l") from None
+                devices[(subckt, words[0].lower())] = (model, *size, count)
+    return devices
+
+
+def drawn(role, devices):
+    """Total W, common L and unit count of the role's instances in its cell."""
+    widths, lengths = [], set()
+    for unit in role.units:
+        key = (role.cell, unit.lower())
+        if key not in devices:
+            raise SizingError(f"{role.name}: {role.cell} has no transistor {unit}")
+        model, width, length, count = devices[key]
+        if model != f"sky130_fd_pr__{role.device}":
+            raise SizingError(f"{role.name}: {unit} is {model}, not {role.device}")
+        widths.append(width * count)
+        lengths.add(length)
+    if not widths:
+        raise SizingError(f"{role.name}: no instances named")
+    if len(lengths) != 1:
+        raise SizingError(f"{role.name}: units of different L in {role.cell}")
+    return {"width": sum(widths), "length": lengths.pop(), "units": len(widths)}
+
+
+def move(role, first_width, now):
+    """Changes of W and L from the first cut, as fractions, and whether the role moved."""
+    width_change = now["width"] / first_width - 1
+    length_change = now["length"] / role.length - 1
+    moved = abs(width_change) > MOVE_TOLERANCE or abs(length_change) > MOVE_TOLERANCE
+    return width_change, length_change, moved
+
+
+def describe(role, moved, area):
+    """The change column for a role and any warnings about it."""
+    warnings = []
+    if not moved:
+        change = "as first cut"
+        if role.name in MOVES:
+            warnings.append(f"warning: {role.name} is back at its first cut, but MOVES still "
+                            f"gives a reason")
+    elif role.name in MOVES:
+        change = MOVES[role.name]
+    else:
+        change = "moved, no reason recorded"
+        warnings.append(f"warning: {role.name} moved from its first cut and MOVES gives no "
+                        f"reason")
+    if role.matched and area < MIN_MATCHED_AREA:
+        warnings.append(f"warning: {role.name} drawn gate area {area:.1f} um2 is below "
+                        f"{MIN_MATCHED_AREA:g} um2 for a matched device")
+    return change, warnings
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default="build/tables", help="folder of tools/tables.py")
+    parser.add_argument("--cells", default="cells", help="folder of the cells' SPICE files")
     args = parser.parse_args(argv)
 
     try:
         results = [(role, size(role, args.tables)) for role in ROLES]
+        devices = read_cells(args.cells)
+        now = [drawn(role, devices) for role in ROLES]
     except SizingError as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
@@ -153,6 +298,23 @@ def main(argv=None):
         if result["width"] < MIN_WIDTH[role.device]:
             warnings.append(f"warning: {role.name} W {result['width']:.2f} um is below the "
                             f"minimum {MIN_WIDTH[role.device]:g} um")
+
+    print()
+    print(f"drawn sizes from {args.cells}/*.spice; W or L more than "
+          f"{MOVE_TOLERANCE * 100:.0f}% from the first cut is a move")
+    heading = (f"{'role':<18} {'cell':<10} {'units':>5} {'first W':>9} {'L':>5} "
+               f"{'drawn W':>9} {'L':>5} {'W %':>6} {'L %':>5} {'area um2':>9}  change")
+    print(heading)
+    print("-" * len(heading))
+    for (role, result), drawn_size in zip(results, now):
+        width_change, length_change, moved = move(role, result["width"], drawn_size)
+        area = drawn_size["width"] * drawn_size["length"]
+        change, notes = describe(role, moved, area)
+        warnings += notes
+        print(f"{role.name:<18} {role.cell:<10} {drawn_size['units']:5d} "
+              f"{result['width']:9.2f} {role.length:5.2f} {drawn_size['width']:9.2f} "
+              f"{drawn_size['length']:5.2f} {width_change * 100:+6.0f} "
+              f"{length_change * 100:+5.0f} {area:9.1f}  {change}")
     for line in warnings:
         print(line)
     return 0

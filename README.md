@@ -133,7 +133,7 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make test` | builds the gm/ID tables and the sizing report, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make run` | simulates the whole regulator through its duty cycle at the typical corner and prints its figures |
 | `make tables` | gm/ID and fT tables from the PDK models into build/tables/ |
-| `make sizing` | first-cut sizes from the tables, with the reason for each |
+| `make sizing` | first-cut sizes from the tables beside the sizes the cells now draw, with the reason for each move |
 | `make plots` | the README plots from the last local `signoff run` |
 | `make layout` | draws the core into build/gds/ddcc_core.gds (needs Magic and `$PDK_ROOT`) |
 | `make layout-png` | the layout picture doc/ddcc_core_layout.png |
