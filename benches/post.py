@@ -183,8 +183,8 @@ def clamp_stability(folder):
                                          "xdut.vg", "vout", "iclamp", "istep")
     held = wave.window_mean(t, clamp, *CLAMP_HELD)
     if held < CLAMP_LEAST:
-        raise wave.MeasureError(f"the clamp sinks {held * 1e9:.3g} nA before the steps, so it "
-                                f"is not holding VG")
+        raise wave.MeasureError(f"the clamp sinks {held:.3g} A before the steps, so it is "
+                                f"not holding VG")
 
     ratios, settles, finals = [], [], {}
     for label, edge, end in CLAMP_EDGES:

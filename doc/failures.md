@@ -232,6 +232,27 @@ times its current. Only more current in the XC branch (8 to 16 uA, beyond the qu
 budget) or a gain-boosted pull cascode would close it. The NC bypass of 1 pF that the start
 needs costs about 9 mV (now 141 / 127 / 162 mV on the schematic).
 
+**VG clamp rings while it holds VG.** The clamp_stability bench holds the output 0.7 to
+2% high with no load by forcing 25 uA into VOUT, so the clamp sinks 0.6 to 1.3 uA, and
+then steps 0.2 uA into VG and back. With the core extracted, VG rings near 5 to 6 MHz
+and the second peak is 99.7% of the first at tt and 93.5% at ff_hot, against 20%. It
+takes up to 2.2 us to stay within a tenth of the first peak. ss_cold does not ring and
+settles in 122 ns. The schematic reads within 3 points of these figures.
+
+The clamp's transconductance from VG is 167 uS at tt and 241 uS at ff_hot (43 uS at
+ss_cold), and it works into the few picofarads at VG, so its loop crosses near 6 MHz. Both
+mirror nodes of the clamp sit near that frequency too. In a tt run of the same state the
+excess diode (clamp_sense) carries 10 nA with a gm of 0.19 uS, and the pull diode
+(clamp_pull) 22 nA with 0.38 uS, so a few femtofarads on each put their poles at a few
+MHz and leave the loop almost no phase. The excess mirror also gains far more than its
+nominal 20. The sink carries 939 nA for 21.8 nA in its diode, a ratio of 43 against the 10
+of the drawn 5/0.5 and 1/1 devices, because the two lengths differ in weak inversion and
+the sink's drain sits at VG near 2.4 V. For the same reason the clamp current is not held
+to 3 uA: it reached 12 uA at tt on the extracted core during the start-up overshoot at the
+start of the bench. Nothing has been changed yet. Equal mirror lengths, a lower mirror
+gain or a dominant pole at clamp_sense would each bring the crossover below the mirror
+poles.
+
 **Quiescent current.** The first redesign read 63.8 uA at tt. The PB distribution had
 raised every PB unit by 22%, and the sink copies and the level shift added more. PB units
 are back at 1.45 uA, the sink copies run at a quarter of the X stage, and R_LS and R_REF are
