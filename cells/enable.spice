@@ -88,10 +88,11 @@ xclampexcess clamp_sense clamp_sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=
 
 * excess onto VG, gain 20
 * The excess is at most the 0.15 uA left over from the threshold, so the clamp sinks 3 uA
-* at the most. It trims VG and cannot slew it against Z.
+* at the most. It trims VG and cannot slew it against Z. The sink has its diode's length:
+* at 0.5 um its drain at VG raised the gain to about 90 and the clamp loop rang at 6 MHz.
 xclampcopy clamp_pull clamp_sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclampmirror clamp_pull clamp_pull GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampsink VG clamp_pull GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xclampsink VG clamp_pull GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VG pull-down after release while the output is low
 * 10 uA from a copy of the clamp bias, only while VOUT is below about 0.8 V. It sets the

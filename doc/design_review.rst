@@ -155,14 +155,16 @@ Figures are from the local sign-off run named in the README (core extracted) unl
      - critical
      - VG held at VIN until the core's ready signal; bias lines boosted to their own
        levels until ready; soft-start on Y2 from halfway between FB and REF; output sink.
-     - reenable (EN low 0.3 and 20 us, 0, 1 and 10 mA): 16.7% at ss_cold, 7.7% at tt,
-       1.7% at ff_hot, missed and listed. Schematic: 3.2% at ss_cold, 10.6% at ff_hot.
+     - reenable (EN low 0.3 and 20 us, 0, 1 and 10 mA): 7.4% at ss_cold, 6.0% at ff_hot,
+       0.85% at tt, extracted, missed and listed.
    * - 11
      - Enabling into the divider alone overshot 32% at ff_hot, VG rang under the clamp.
      - critical
-     - The same sequence; the clamp is off until release and sinks 3 uA at most.
-     - startup at 0 and 10 mA: 16.6% at ss_cold with the divider alone, missed; ff_hot
-       0.01%. The clamp's own stability bench is not built (signoff/pending).
+     - The same sequence; the clamp is off until release and sinks 3 uA at most, its
+       sink at its diode's length.
+     - startup at 0 and 10 mA: 8.95% at ss_cold with the divider alone, missed; ff_hot
+       0.02%. clamp_stability (0.2 uA step into VG while the clamp holds it): second
+       peak 0% at every corner, extracted core (``signoff sim``).
    * - 12
      - A supply ramp with EN tied high overshot 10 to 12% at ss_cold.
      - major
@@ -180,8 +182,9 @@ Figures are from the local sign-off run named in the README (core extracted) unl
      - major
      - Designed sequence: kick through a resistor, boosted lines, integrating ready,
        soft-start, 10 uA VG pull-down while VOUT is low.
-     - startup at 1 mA: 4.59 us at ss_cold extracted, missed (schematic 2.57 us);
-       bias_start 0.76 us at ss_cold (``signoff sim``, schematic parts).
+     - startup at 1 mA: 3.20 us at ss_cold extracted with the short-wired layout, missed
+       (schematic 2.57 us); bias_start 0.76 us at ss_cold (``signoff sim``, schematic
+       parts).
    * - 15
      - Benches started from the easy state and x_loop and headroom had the wrong loads.
      - minor

@@ -58,9 +58,9 @@ reference on Y2 starts halfway between FB and REF and settles onto REF with 0.4 
 charged output sees no step. While VOUT is below about 0.8 V a 10 uA pull-down walks VG
 to conduction. An output sink, driven by the X push current beyond a band of about 1.5%,
 pulls VOUT down after a release, a re-enable or a supply ramp, and draws leakage only in
-regulation. On the schematic the output is within 2% 2.6 us after enable at ss_cold and
-within 2.0 us at tt and ff_hot at 0, 1 and 10 mA. With the core extracted it is not:
-ss_cold takes 4.6 us and overshoots 15%, and tt overshoots 7.5% (see the table and
+regulation. With the core extracted the output is within 2% 1.9 us after enable at tt
+and ff_hot at 0, 1 and 10 mA, with no overshoot. At ss_cold it is not: it takes 3.2 to
+3.8 us and overshoots 6 to 9% (`signoff sim` of startup at each corner; see
 signoff/pending).
 
 ## Results

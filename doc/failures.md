@@ -249,11 +249,43 @@ nominal 20. The sink carries 939 nA for 21.8 nA in its diode, a ratio of 43 agai
 of the drawn 5/0.5 and 1/1 devices, because the two lengths differ in weak inversion and
 the sink's drain sits at VG near 2.4 V. For the same reason the clamp current is not held
 to 3 uA: it reached 12 uA at tt on the extracted core during the start-up overshoot at the
-start of the bench. Nothing has been changed yet. Equal mirror lengths, a lower mirror
-gain or a dominant pole at clamp_sense would each bring the crossover below the mirror
-poles.
+start of the bench.
+
+The sink now has its diode's length, 10/1 against 1/1. With 5/1 (gain 10) the clamp took
+only 70 to 98% of the step and the repeated load step at tt rose from 142 to 163 mV,
+because VG climbed further between steps. With 10/1 (gain 20) the second peak is 0% at
+every corner (settling 164 ns at tt, 576 ns at ff_hot, 301 ns at ss_cold, extracted core)
+and load_step reads 143.4 mV at tt, as before.
 
 **Quiescent current.** The first redesign read 63.8 uA at tt. The PB distribution had
 raised every PB unit by 22%, and the sink copies and the level shift added more. PB units
 are back at 1.45 uA, the sink copies run at a quarter of the X stage, and R_LS and R_REF are
 two thirds of their old length (58.1 uA at tt).
+
+**Start-up on the extracted core.** With the core's extraction the start-up at ss_cold
+took 4.59 us and overshot 15.4% where the schematic gives 2.57 us and 3.3%. Summing the
+extracted wiring capacitance per net, and adding the same capacitance to the schematic
+one net group at a time (startup bench at ss_cold, 1 mA, schematic core), split the loss
+in two:
+
+| Added to the schematic | Ready after EN | Peak | Cause |
+|---|---|---|---|
+| nothing | 0.55 us | 1.830 V | |
+| 84 fF on RSP and RSN, 50 fF on RDM, 116 fF on PM | 0.95 us | 1.865 V | the ready integrators run on 0.5 uA into 50 fF, so wiring of the same size delays ready |
+| 180 fF on O, 150 fF on GN | 0.55 us | 1.995 V | the X stage turns round late |
+
+During the empty-output ramp the X pull device runs in triode below its NC cascode, so GN
+stands 0.6 V above its rest and O 0.8 V above. At the catch, pair A's 2 uA tail has to
+move O and GN (tied by the 1 pF level-shift bypass) back by that much, and a third more
+capacitance on them lets VOUT run on for about 0.2 us more at 1.2 V/us. The bias block
+was placed in whatever row had room, so its nets and O and GN ran across the whole core.
+
+The layout now gives the bias block its own bands and keeps those nets on short tracks
+(tools/wire_caps.py reads the extraction): RSP and RSN went from 84 to 14 fF, PM from
+116 to 37 fF, O from 179 to 96 fF and GN from 148 to 87 fF. The start-up at ss_cold
+(1 mA) improved from 4.59 us and 15.4% to 3.20 us and 7.9%, and tt and ff_hot are within
+1.9 us with no overshoot at 0, 1 and 10 mA. With every wiring capacitance removed by hand
+from the extracted netlist the same bench gives 2.69 us and 3.8%, so what is left is the
+X stage's turn-round at ss_cold, not one net. A faster turn-round needs more tail current
+than the quiescent budget leaves, or a pull path that stays out of triode while slewing,
+and neither has been tried.
