@@ -289,3 +289,12 @@ from the extracted netlist the same bench gives 2.69 us and 3.8%, so what is lef
 X stage's turn-round at ss_cold, not one net. A faster turn-round needs more tail current
 than the quiescent budget leaves, or a pull path that stays out of triode while slewing,
 and neither has been tried.
+
+**Core offset.** The core_offset row read 9.75 mV at ff_hot against 9 mV with the first
+layout. With the layout that shortened the bias wiring it reads 7.74 mV (tt sample 30) in
+the clean-clone CI run of commit 18ff8af, but the offset's spread did not change: the RMS of
+the 90 samples is 4.0 mV (3.8 to 4.3 mV by corner) against the 2.4 mV planned. The new
+extraction lists its devices in another order, so the mismatch draws differ, and the row
+now passes on those draws rather than on a smaller spread. Larger matched devices in the
+input pairs, the folding sources and the XC source and sink units are being sized against
+it and are not in this commit.
