@@ -32,7 +32,7 @@ def startup(run, out):
     axis.plot(t * 1e6, ref, label="REF")
     axis.set_xlabel("time (us), EN rises at 2 us")
     axis.set_ylabel("V")
-    axis.set_title("Start-up at 1 mA, tt, schematic")
+    axis.set_title("Start-up at 1 mA, tt, extracted core")
     axis.legend()
     fig.tight_layout()
     fig.savefig(out / "startup_tt.png")
@@ -46,7 +46,7 @@ def load_step(run, out):
     axis.set_ylim(1600, 2050)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (mV)")
-    axis.set_title("0 to 10 mA steps, 100 ns edges, repeated after releases, tt")
+    axis.set_title("0 to 10 mA steps, 100 ns edges, repeated after releases, tt, extracted core")
     fig.tight_layout()
     fig.savefig(out / "load_step_tt.png")
 
@@ -68,7 +68,7 @@ def loop_plot(run, out):
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(True, alpha=0.3)
-    magnitude.set_title("Loop gain by Tian's method, tt, schematic")
+    magnitude.set_title("Loop gain by Tian's method, tt, extracted core")
     fig.tight_layout()
     fig.savefig(out / "loop_tt.png")
 

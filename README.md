@@ -68,47 +68,45 @@ signoff/pending).
 The core (ddcc_core) is drawn by layout/ddcc_core.py, clean in Magic and KLayout DRC and
 matched in netgen LVS by `signoff run signoff/ddcc_core.toml`, and every whole-regulator
 row below simulates its Magic extraction. The other blocks are schematics. The table was
-typed out by `tools/results_table.py` from a local `signoff run signoff/shale_rail.toml`
-on the working tree that became commit d6e44a4 (2026-12-24, 25 min on 8 cores), which
-ended in SIGNOFF FAIL only because its pending list was not yet written. In that run the
-bias_start and headroom benches failed to measure, because they probed devices of the
-extracted core by name; they now instantiate the core's schematic parts and read 0.76 us
-and 400 mV at ss_cold with `signoff sim`. No clean-clone CI run of the final commit had
-finished when this table was written. The tt column is the worst typical-corner value of
-each row. Missed rows stand in signoff/pending with the attempts in doc/failures.md. The
-core's own row, core_offset, reads 9.75 mV at ff_hot against 9 mV (30 samples at each
-corner, extracted) and is pending too.
+typed out by `tools/results_table.py` from the clean-clone `.ci/run` of commit 134e87c
+(2026-12-24, empty HOME, 1662 s of CI wall time), whose two sign-off runs ended in
+SIGNOFF PASS for ddcc_core and SIGNOFF OPEN for shale_rail. The tt column is the worst
+typical-corner value of each row. Missed rows stand in signoff/pending with the attempts
+in doc/failures.md. In the same run the core's own row, core_offset, reads 7.74 mV (tt
+sample 30) against 9 mV, on an offset spread (RMS 4.0 mV over 90 samples) wider than the
+2.4 mV planned.
 
 | Row | Limit | tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, typical corner alone | at most 2 | 0.03948 | 0.039484 | % | tt | met on the schematic |
-| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.03948 | 0.057338 | % | ff_hot | met on the schematic |
-| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.05167 | 0.17878 | % | ff_hot vdd=3.3 | met on the schematic |
-| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.614 | 1.6575 | % | ff_hot vdd=3.3 sample 29 | met on the schematic |
-| Dropout at 10 mA, slow corner, -40 C | at most 250 | stated at ss_cold | 132.6 | mV | ss_cold | met on the schematic |
-| Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, every corner | at most 150 | 143.5 | 166.94 | mV | ff_hot | missed on the schematic |
-| Enable to within 2% of final output at 1 mA load | at most 3 | 2.38 | 4.5943 | us | ss_cold | missed on the schematic |
-| Output overshoot after enable at 1 mA load | at most 5 | 7.48 | 15.42 | % | ss_cold | missed on the schematic |
-| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 47.76 | 47.457 | deg | ff_hot iload=1m | met on the schematic |
-| Input current with no load, reference excluded, typical corner, 27 C | at most 60 | 56.95 | 56.953 | uA | tt | met on the schematic |
-| Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.041575 | uA | ff_hot | met on the schematic |
-| Supply rejection at 100 kHz, 10 mA load | at least 30 | 28.51 | 22.902 | dB | ss_cold | missed on the schematic (stretch) |
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, typical corner alone | at most 2 | 0.03969 | 0.039687 | % | tt | met on the schematic |
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.03969 | 0.057573 | % | ff_hot | met on the schematic |
+| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.05167 | 0.17789 | % | ff_hot vdd=3.3 | met on the schematic |
+| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.355 | 1.473 | % | ff_hot vdd=3.3 sample 18 | met on the schematic |
+| Dropout at 10 mA, slow corner, -40 C | at most 250 | stated at ss_cold | 132.63 | mV | ss_cold | met on the schematic |
+| Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, every corner | at most 150 | 143.4 | 164.82 | mV | ff_hot | missed on the schematic |
+| Enable to within 2% of final output at 1 mA load | at most 3 | 1.625 | 3.2014 | us | ss_cold | missed on the schematic |
+| Output overshoot after enable at 1 mA load | at most 5 | 0.004423 | 7.9099 | % | ss_cold | missed on the schematic |
+| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 48.37 | 47.657 | deg | ff_hot iload=1m | met on the schematic |
+| Input current with no load, reference excluded, typical corner, 27 C | at most 60 | 56.95 | 56.952 | uA | tt | met on the schematic |
+| Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.041179 | uA | ff_hot | met on the schematic |
+| Supply rejection at 100 kHz, 10 mA load | at least 30 | 28.98 | 23.168 | dB | ss_cold | missed on the schematic (stretch) |
 | Worst undershoot over the long duty-cycled burst record, Verilog-A model | at most 80 | not measured |  | mV |  | not measured (stretch) |
 | Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 57.64 | 57.637 | deg | tt | met on the schematic |
-| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | not measured |  | us |  | not measured |
-| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | not measured |  | mV |  | not measured |
+| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.01648 | 0.75916 | us | ss_cold | met |
+| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | 400 | mV | ss_cold | met on the schematic |
 | Verilog-A model against the transistors on load-step undershoot, same corner | at most 15 | not measured |  | % |  | not measured |
 | Smallest settled pass current with the output held low, every corner | at least 20 | 24.41 | 24.407 | mA | tt | met on the schematic |
-| Largest settled pass current with the output held low, every corner | at most 60 | 37.43 | 55.037 | mA | ff_hot | met on the schematic |
-| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 0.3426 | 0.34262 | % | tt | met on the schematic |
-| Enable to within 2% of final output with the divider alone and at 10 mA | at most 3 | 2.814 | 4.6197 | us | ss_cold iload=10m | missed on the schematic |
-| Output overshoot after enable with the divider alone and at 10 mA | at most 5 | 8.462 | 16.635 | % | ss_cold iload=0 | missed on the schematic |
-| Output peak above final after EN low for 0.3 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 7.663 | 16.652 | % | ss_cold | missed on the schematic |
-| Re-enable edge to within 2% of final output from a charged output, 0, 1 and 10 mA, worst case | at most 3 | 2.595 | 4.534 | us | ss_cold | missed on the schematic |
-| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 4.277 | 8.693 | % | ss_cold | missed on the schematic |
-| Output peak above the settled no-load level after each 10 to 0 mA release with a 100 ns edge, worst release | at most 150 | 205.8 | 283.37 | mV | ss_cold | missed on the schematic |
-| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 7.475 | 15.422 | % | ss_cold | missed on the schematic |
-| Output peak above the settled 1 mA level after the 10 to 1 mA release of the duty cycle | at most 150 | 122.1 | 189.09 | mV | ss_cold | missed on the schematic |
+| Largest settled pass current with the output held low, every corner | at most 60 | 37.25 | 55.038 | mA | ff_hot | met on the schematic |
+| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 0.09343 | 0.24106 | % | ss_cold | met on the schematic |
+| Enable to within 2% of final output with the divider alone and at 10 mA | at most 3 | 1.65 | 3.7772 | us | ss_cold iload=0 | missed on the schematic |
+| Output overshoot after enable with the divider alone and at 10 mA | at most 5 | 0.004633 | 8.9503 | % | ss_cold iload=0 | missed on the schematic |
+| Output peak above final after EN low for 0.3 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 0.8523 | 7.4143 | % | ss_cold | missed on the schematic |
+| Re-enable edge to within 2% of final output from a charged output, 0, 1 and 10 mA, worst case | at most 3 | 2.021 | 3.334 | us | ss_cold | missed on the schematic |
+| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 2.703 | 6.2001 | % | ss_cold | missed on the schematic |
+| Output peak above the settled no-load level after each 10 to 0 mA release with a 100 ns edge, worst release | at most 150 | 203.6 | 282.3 | mV | ss_cold | missed on the schematic |
+| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 0.004546 | 7.8986 | % | ss_cold | missed on the schematic |
+| Output peak above the settled 1 mA level after the 10 to 1 mA release of the duty cycle | at most 150 | 120.8 | 187.67 | mV | ss_cold | missed on the schematic |
+| VG clamp acting with the divider alone: second peak of VG after a 0.2 uA step into VG, as a share of the first, worse edge | at most 20 | 0 | 0 | % | tt | met on the schematic |
 
 ![Layout of ddcc_core](doc/ddcc_core_layout.png)
 
@@ -118,8 +116,9 @@ corner, extracted) and is pending too.
 
 ![Loop gain at both cuts, tt](doc/loop_tt.png)
 
-The three plots were drawn by tools/plots.py from the raw files of an earlier run, before the enable sequence was redesigned, and have not been redrawn (`make
-plots` runs it on the last local sign-off run).
+The layout picture is drawn by `make layout-png`, and the other three plots by
+tools/plots.py from the raw files of the same CI run (`make plots` draws them from the
+last sign-off run in build/).
 
 ## Building and testing
 
