@@ -169,13 +169,13 @@ Figures are from the local sign-off run named in the README (core extracted) unl
      - A supply ramp with EN tied high overshot 10 to 12% at ss_cold.
      - major
      - Ready gating and the output sink.
-     - supply_ramp (1 and 10 us, 0, 1 and 10 mA): 8.7% at ss_cold, missed; the loop
+     - supply_ramp (1 and 10 us, 0, 1 and 10 mA): 6.2% at ss_cold, missed; the loop
        starts in dropout near 1.7 V (doc/failures.md).
    * - 13
      - A 10 to 0 mA release overshot 267 mV at ss_cold and nothing pulled VOUT down.
      - major
      - Output sink, 200 times the X push current beyond a 1.5% band; project row.
-     - load_step release: 283 mV at ss_cold, 206 mV at tt, missed; the sink shortens
+     - load_step release: 282 mV at ss_cold, 204 mV at tt, missed; the sink shortens
        the recovery but acts after the peak (doc/failures.md).
    * - 14
      - Start-up at ss_cold rode on a bias overshoot and had no margin.

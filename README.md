@@ -71,7 +71,9 @@ row below simulates its Magic extraction. The other blocks are schematics. The t
 typed out by `tools/results_table.py` from the clean-clone `.ci/run` of commit 134e87c
 (2026-12-24, empty HOME, 1662 s of CI wall time), whose two sign-off runs ended in
 SIGNOFF PASS for ddcc_core and SIGNOFF OPEN for shale_rail. The tt column is the worst
-typical-corner value of each row. Missed rows stand in signoff/pending with the attempts
+typical-corner value of each row. The status column is signoff's own wording: its "on the
+schematic" refers to pass_array, divider and enable, which the run simulated from their
+netlists, while ddcc_core is its extraction in every row. Missed rows stand in signoff/pending with the attempts
 in doc/failures.md. In the same run the core's own row, core_offset, reads 7.74 mV (tt
 sample 30) against 9 mV, on an offset spread (RMS 4.0 mV over 90 samples) wider than the
 2.4 mV planned.
