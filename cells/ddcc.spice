@@ -3,10 +3,10 @@
 .subckt ddcc VIN GND FB REF X XG XC Z ENA ENB PB PC NB NL NC SINK RDN
 
 * pair A (Y1, Y2) and pair B (Y3, X)
-xmy1 F1 FB TA GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 um2 matched
-xmy2 F2 Y2S TA GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmy3 F1 REF TB GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmx F2 XG TB GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmy1 F1 FB TA GND sky130_fd_pr__nfet_05v0_nvt w=14 l=7 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 98 um2 matched
+xmy2 F2 Y2S TA GND sky130_fd_pr__nfet_05v0_nvt w=14 l=7 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmy3 F1 REF TB GND sky130_fd_pr__nfet_05v0_nvt w=14 l=7 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmx F2 XG TB GND sky130_fd_pr__nfet_05v0_nvt w=14 l=7 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmta TA NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA tail, gm for UGF
 xmtb TB NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -21,10 +21,12 @@ xrtrack Y2S TRK GND sky130_fd_pr__res_high_po w=0.35 l=430 $ as xrss
 xtrack TRK RDN FB GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * folding sources and cascodes
-xmf1a F1 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units, 3 uA
-xmf1b F1 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmf2a F2 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmf2b F2 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* At L = 10 the kit gives about 6% less current than the L = 5 PB units of the same W/L,
+* so these units and the XC source units are 21.3 wide rather than 20.
+xmf1a F1 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18 $ two units, 3 uA, 213 um2 for offset
+xmf1b F1 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmf2a F2 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmf2b F2 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
 xmc1 O PC F1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmc2 DT PC F2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -65,34 +67,34 @@ xmln NS NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 
 xmlpz PSZ PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmpz1 ZP O PSZ VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpz2 ZP O PSZ VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz1 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 11 units, 16 uA at tt
-xmsz2 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz3 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz4 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz5 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz6 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz7 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz8 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz9 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz10 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz11 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz1 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18 $ 11 units, 16 uA at tt, W as xmf1a
+xmsz2 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz3 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz4 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz5 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz6 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz7 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz8 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz9 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz10 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz11 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
 xmpzc Z PC ZP VIN sky130_fd_pr__pfet_g5v0d10v5 w=70 l=5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * Z pull copy, k = 2, cascode source is XC
 xmnz1 XC GN NSZ GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnz2 XC GN NSZ GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmlnz NSZ NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmsx1 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 11 units, as ZP
-xmsx2 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx3 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx4 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx5 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx6 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx7 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx8 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx9 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx10 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsx11 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsx1 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 11 units, as ZP, no wider because XC drain area deepens the undershoot
+xmsx2 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx3 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx4 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx5 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx6 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx7 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx8 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx9 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx10 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx11 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
 * XC movement must not drag the cascode gate, or the Cc path loses its gain
 xcnc NC GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xmnzc Z NC XC GND sky130_fd_pr__nfet_g5v0d10v5 w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
@@ -101,12 +103,14 @@ xmnzc Z NC XC GND sky130_fd_pr__nfet_g5v0d10v5 w=140 l=1 ad=40.6 as=40.6 pd=280.
 * The sink takes its gate from copies of source units, so source and sink share a ratio
 * and differ by mismatch only. Two units average the reference pair's mismatch, which
 * lands on the whole 16 uA. Both cascodes keep the unit drains at the ZP and XC levels.
-xmsra CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsrb CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Scale the reference units only together with the units they copy. A reference at another
+* L is off by a few percent, and that is mV of offset at the tap.
+xmsra CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsrb CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
 xmsrcc GR PC CR VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmnrc GR NC DR GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmnrua DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmnrub DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmnrua DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmnrub DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * output sink drive, push minus pull minus a band
 * SINK sources a quarter of the X push current less a quarter of the pull current and a

@@ -45,6 +45,45 @@ loop, I_LS = (VIN - Vsg - Vgs)/R, so the X-stage current at the lowest working s
 through its translinear ratio (push/I_LS) and the Z copies through their copy ratio.
 This remains open (see signoff/pending).
 
+**Core offset sigma of 4.3 mV against 2.4 mV (core_offset).** The row read 9.75 mV at
+ff_hot on the extraction and 11.5 mV on the schematic. We stepped the threshold of one
+device at a time by 5 mV through a source in series with its gate
+(tools/offset_sensitivity.py) and weighted each slope by the kit's Pelgrom sigma. The
+sum of squares gives 4.25 mV at tt against 4.33 mV from the 30 samples, so the resistors
+play no part, and the same slopes predict each sample's offset to about 0.3 mV rms. The largest
+term was the XC sink reference, not the input pairs. Its two source units and two diode
+units set the whole 16 uA sink, so their mismatch lands 5.5 times over.
+
+| Group | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| XC sink reference diodes (xmnrua, xmnrub) | 1.97 | 1.39 | 2.39 | 1.72 |
+| XC source reference units (xmsra, xmsrb) | 1.67 | 0.82 | 1.87 | 0.93 |
+| XC sink units (xmsx1 to xmsx11) | 0.80 | 0.57 | 0.99 | 0.71 |
+| XC source units (xmsz1 to xmsz11) | 0.71 | 0.35 | 0.80 | 0.40 |
+| Folding sources (xmf1a to xmf2b) | 2.20 | 1.09 | 2.20 | 1.09 |
+| Input pairs (xmy1, xmy2, xmy3, xmx) | 1.70 | 1.21 | 1.70 | 1.21 |
+| Level shift and translinear (xmpi, xmpr, xmns, xmnr) | 1.17 | 1.17 | 0.84 | 0.83 |
+| Low-side mirror | 0.74 | 0.74 | 0.61 | 0.62 |
+| X push and pull (xmpu, xmpd) | 0.58 | 0.58 | 0.58 | 0.58 |
+| Z push and pull copies | 0.42 | 0.42 | 0.45 | 0.45 |
+| Bias and all others | 0.23 | 0.22 | 0.17 | 0.17 |
+| Root sum of squares | 4.25 | 2.86 | 4.49 | 2.96 |
+
+Figures are sigma at the tap in mV, on the schematic. The XC sink array and its diodes
+went from 30/2 to 42/2.8, the XC source array with its two reference units and the
+folding sources from 10/5 to 21.3/10, and the input pairs from 10/5 to 14/7. The 30
+samples now read 6.0, 7.0 and 4.9 mV at tt, ff_hot and ss_cold.
+
+Three things set these sizes. Reference units longer than the units they copy read 6%
+low in current, and the first try (reference units alone at twice W and L) gave 12 mV of
+systematic offset at tt. Even with W trimmed to match at tt, a longer reference pair
+gave 3 to 3.6 mV at ss_cold, so each array is scaled together with its reference units.
+The XC sink drains sit on XC, and at 57/3.8 the load-step undershoot at tt grew from 141
+to 147 mV, so the sink array stops at 42/2.8 (143.5 mV). The extra gate area on PB slows
+the PB fast start. The start-up at ss_cold went from 2.57 us and 3.3% to 3.82 us and
+4.4% (4.25 us and 5.6% with the divider alone). With xfspbn twice as wide it reads 2.84
+us and no overshoot, but that change to the bias is not made here.
+
 ## Pass array, divider and enable
 
 **Enable pull-up too long for the model.** The PMOS model has no bin above L = 20.2 um,
