@@ -55,7 +55,7 @@ xfsnbp FNB PM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=5 ad=7.25 as=7.25 pd=5
 xfsnbs NB FASTB FNB VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsnbd FNBD NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xfsnbw NB FAST FNBD GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfspbn FPB NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ five distribution units
+xfspbn FPB NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ ten units, for the folding and XC source gate area
 xfspbs PB FAST FPB GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfspbd FPBD PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xfspbw PB FASTB FPBD VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
