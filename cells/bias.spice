@@ -26,6 +26,11 @@ xms1 PM S KR GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xrk KR GND GND sky130_fd_pr__res_high_po w=0.35 l=75 $ 70 kOhm
 xms3 S NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xms4 S ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S is clamped at two Vgs, so the kick current falls with Vt rather than rising with VIN.
+* Unclamped, S coupled to near 3 V at 3.3 V and the kick ran 2.5 times stronger at ff_hot
+* than at ss_cold, which drove PM 1 V past its level.
+xsc1 S S SC GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc2 SC SC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS sink bias, weak inversion for low compliance
 xmpb NB PM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -45,7 +50,11 @@ xmnpc PC NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58
 
 * NMOS cascode bias
 xmpnc NC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmnc NC NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA/sq, extra Vov
+* A long diode lifts NC (0.21 V at 24 squares and 0.27 V at 32, against a 1/5 diode, at
+* ss_cold). While an empty output ramps, the X pull device then stays out of triode below
+* its cascode, so GN winds up less and the X stage turns round sooner when the output
+* arrives. At 32 squares ngspice found no operating point for the x_loop bench at tt.
+xmnc NC NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 28 sq
 
 * fast start, on from enable until ready
 * Each line gets extra source and diode current at its own density, so it moves several
@@ -55,7 +64,7 @@ xfsnbp FNB PM VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=5 ad=7.25 as=7.25 pd=5
 xfsnbs NB FASTB FNB VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsnbd FNBD NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xfsnbw NB FAST FNBD GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfspbn FPB NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ ten units, for the folding and XC source gate area
+xfspbn FPB NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ five distribution units
 xfspbs PB FAST FPB GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfspbd FPBD PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xfspbw PB FASTB FPBD VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,7 +74,7 @@ xfsnld FNLD NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20
 xfsnlw NL FAST FNLD GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsncp FNC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ ten units for the 2 pF bypass
 xfsncs NC FASTB FNC VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfsncd FNCD NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfsncd FNCD NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=14 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ten diode units
 xfsncw NC FAST FNCD GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfspcn FPC NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ five units, long so PC does not overshoot
 xfspcs PC FAST FPC GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

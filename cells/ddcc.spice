@@ -21,12 +21,22 @@ xrtrack Y2S TRK GND sky130_fd_pr__res_high_po w=0.35 l=430 $ as xrss
 xtrack TRK RDN FB GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * folding sources and cascodes
-* At L = 10 the kit gives about 6% less current than the L = 5 PB units of the same W/L,
-* so these units and the XC source units are 21.3 wide rather than 20.
-xmf1a F1 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18 $ two units, 3 uA, 213 um2 for offset
-xmf1b F1 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmf2a F2 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmf2b F2 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+* The folding units have 100 kOhm source resistors and copy their own degenerated diode,
+* fed from NB, rather than PB. At 1.5 uA the resistors drop 0.15 V and cut the units'
+* threshold mismatch at the tap by about three. The diode's own mismatch moves both sides
+* alike.
+xmfr PF PF SFR VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding unit as a diode
+xrfr VIN SFR GND sky130_fd_pr__res_high_po w=0.69 l=190 $ 100 kOhm
+xmfn PF NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5 uA at the tail's density
+xpdpf PF ENA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmf1a F1 PF SF1A VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units, 3 uA
+xmf1b F1 PF SF1B VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmf2a F2 PF SF2A VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmf2b F2 PF SF2B VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrf1a VIN SF1A GND sky130_fd_pr__res_high_po w=0.69 l=190
+xrf1b VIN SF1B GND sky130_fd_pr__res_high_po w=0.69 l=190
+xrf2a VIN SF2A GND sky130_fd_pr__res_high_po w=0.69 l=190
+xrf2b VIN SF2B GND sky130_fd_pr__res_high_po w=0.69 l=190
 xmc1 O PC F1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmc2 DT PC F2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -67,17 +77,17 @@ xmln NS NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 
 xmlpz PSZ PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmpz1 ZP O PSZ VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpz2 ZP O PSZ VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsz1 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18 $ 11 units, 16 uA at tt, W as xmf1a
-xmsz2 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz3 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz4 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz5 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz6 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz7 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz8 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz9 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz10 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsz11 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsz1 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 11 units, 16 uA at tt
+xmsz2 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz3 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz4 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz5 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz6 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz7 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz8 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz9 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz10 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsz11 ZP PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpzc Z PC ZP VIN sky130_fd_pr__pfet_g5v0d10v5 w=70 l=5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * Z pull copy, k = 2, cascode source is XC
@@ -103,10 +113,8 @@ xmnzc Z NC XC GND sky130_fd_pr__nfet_g5v0d10v5 w=140 l=1 ad=40.6 as=40.6 pd=280.
 * The sink takes its gate from copies of source units, so source and sink share a ratio
 * and differ by mismatch only. Two units average the reference pair's mismatch, which
 * lands on the whole 16 uA. Both cascodes keep the unit drains at the ZP and XC levels.
-* Scale the reference units only together with the units they copy. A reference at another
-* L is off by a few percent, and that is mV of offset at the tap.
-xmsra CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsrb CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=10 ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsra CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsrb CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsrcc GR PC CR VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmnrc GR NC DR GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmnrua DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58

@@ -36,7 +36,7 @@ BANDS = [
      ("res", [aligned("xrk", "xms1"), aligned("xrb", "xmn1")])],
     [("nmos", ["xfwn1", "xfwn2", "xfwin", "xrdin", "xrdn", "xrdnc",
                "xrdnrst", "xrdbn", "xrdan", "xrdprst"]),
-     ("nmos", ["xms4", "xms3", "xms1", "xmn1", "xmn2", "xsw2", "xsw1", "xpdng"])],
+     ("nmos", ["xsc2", "xsc1", "xms4", "xms3", "xms1", "xmn1", "xmn2", "xsw2", "xsw1", "xpdng"])],
     [("pmos", ["xfwp1", "xfwp2", "xfwip", "xrdip", "xpdrdm", "xrdmd",
                aligned("xrdmc", "xrdnrst"), "xrdbp", "xrdap", aligned("xrdpc", "xrdprst")]),
      ("pmos", ["xpdpm", aligned("xmp1", "xms1"), "xmp2", "xmpb", "xrdp", "xfsnbp"])],
@@ -52,7 +52,7 @@ BANDS = [
     # DDCC: XC sink, input pairs, Z pull and level shift, low-side mirror
     [("nmos", [centred("xmsx*", "xmnrua", "xmnrub"), "xmnrc", "xpdgr"])],
     [("nmos", ["dummy", "xmy1", "xmy2", "xmy2", "xmy1", "dummy",
-               "dummy", "xmy3", "xmx", "xmx", "xmy3", "dummy", "xmta", "xmtb", "xtrack"])],
+               "dummy", "xmy3", "xmx", "xmx", "xmy3", "dummy", "xmta", "xmtb", "xmfn", "xtrack"])],
     [("nmos", ["xpdb", "xswb", "xswr", "xmnr", "xmns", "xsws", "xswg", "xpdgn", "xnsk", "xbsk",
                "dummy", "xmnz1", "xmpd", "xmnz2", "dummy", "xmpdc", "xmnzc", "xmln", "xmlnz", "xlnk"])],
     [("nmos", ["dummy", "xmmdc", "xmmoc", "xmmoc", "xmmdc", "dummy",
@@ -60,14 +60,14 @@ BANDS = [
 
     # DDCC: resistors and capacitors, then the PMOS side
     [("cap", ["xcb"]),
-     ("res", ["xrls", "xrref", "xrgm"]),
+     ("res", ["xrls", "xrref", "xrgm", "xrf1a", "xrf2a", "xrfr", "xrf2b", "xrf1b"]),
      ("cap", ["xcss"]),
      ("res", ["xrss", "xrtrack"]),
      ("cap", ["xcnc"])],
     [("pmos", ["xmpi", "xpdo", "xlsk", "xpsk", "dummy", "xmpz1", "xmpu", "xmpz2", "dummy",
                "xmpuc", "xmpzc", "xmlp", "xmlpz", "xmpr", "xpda"])],
     [("pmos", ["xmc2", aligned("xmc1", "xmmoc")]),
-     ("pmos", ["dummy", "xmf1a", "xmf2a", "xmf2b", "xmf1b", "dummy"])],
+     ("pmos", ["dummy", "xmf1a", "xmf2a", "xmfr", "xmf2b", "xmf1b", "dummy", "xpdpf"])],
     [("pmos", [centred("xmsz*", "xmsra", "xmsrb"), "xmsrcc"])],
 ]
 

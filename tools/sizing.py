@@ -93,10 +93,12 @@ ROLES = [
 # why the cells moved away from the first cut, from the comments beside the devices in
 # cells/*.spice and from doc/failures.md; one entry for every role that moved
 MOVES = {
-    "input pair": "50 um2 matched (cell comment), 1 uA a side from the 2 uA tails",
+    "input pair": "98 um2 matched (cell comment) against the offset spread, 1 uA a side "
+                  "from the 2 uA tails (doc/failures.md)",
     "tail sink": "2 uA tails, raised from 1 uA to speed up the X follower (doc/failures.md)",
     "folding source": "two identical 10/5 units, because mirrors of mixed widths gave the "
-                      "24 mV offset (doc/failures.md)",
+                      "24 mV offset, each with a 100 kOhm source resistor against the "
+                      "offset spread (doc/failures.md)",
     "folding cascode": "drawn as the core's 10/5 PMOS unit; no note gives another reason",
     "low-side mirror": "strong inversion (cell comment) at 50 um2, with a native cascode "
                        "against the ff_hot offset (doc/failures.md)",

@@ -49,19 +49,23 @@ cascode, so a falling output pulls the pass gate down at once.
 ## Start-up
 
 EN releases the bias first. The beta multiplier runs on its own small node (PM) and is
-kicked through a resistor, so the kick is about equally strong at every corner. PB, NB,
+kicked through a resistor from a node clamped at two Vgs, so the kick does not grow with
+VIN. PB, NB,
 NL, NC and PC get ten or five times their own current until the core is ready, and land
-near their final levels. Ready (RDY) comes from two integrators, one fed through a PC
+near their final levels. NC stands about 0.2 V above a plain cascode level, so the X pull
+device keeps out of triode while an empty output ramps and the X stage turns round quickly
+when the output arrives. Ready (RDY) comes from two integrators, one fed through a PC
 cascode and one through an NC cascode, so a lagging cascode line holds it low. Until ready
 the enable block holds VG at VIN and keeps the VG clamp off. At ready the soft-start
 reference on Y2 starts halfway between FB and REF and settles onto REF with 0.4 us, so a
 charged output sees no step. While VOUT is below about 0.8 V a 10 uA pull-down walks VG
 to conduction. An output sink, driven by the X push current beyond a band of about 1.5%,
 pulls VOUT down after a release, a re-enable or a supply ramp, and draws leakage only in
-regulation. With the core extracted the output is within 2% 1.9 us after enable at tt
-and ff_hot at 0, 1 and 10 mA, with no overshoot. At ss_cold it is not: it takes 3.2 to
-3.8 us and overshoots 6 to 9% (`signoff sim` of startup at each corner; see
-signoff/pending).
+regulation. With the core extracted the output is within 2% 2.1 to 2.6 us after enable
+at every corner at 0, 1 and 10 mA. It overshoots at most 3% (ss_cold with the divider
+alone) and does not overshoot at tt and ff_hot. These are the startup rows of the CI run
+named under Results. A re-enable from a charged output settles within 2.5 us with at most
+2% overshoot in the same run.
 
 ## Results
 

@@ -69,20 +69,44 @@ units set the whole 16 uA sink, so their mismatch lands 5.5 times over.
 | Bias and all others | 0.23 | 0.22 | 0.17 | 0.17 |
 | Root sum of squares | 4.25 | 2.86 | 4.49 | 2.96 |
 
-Figures are sigma at the tap in mV, on the schematic. The XC sink array and its diodes
-went from 30/2 to 42/2.8, the XC source array with its two reference units and the
-folding sources from 10/5 to 21.3/10, and the input pairs from 10/5 to 14/7. The 30
-samples now read 6.0, 7.0 and 4.9 mV at tt, ff_hot and ss_cold.
+Figures are sigma at the tap in mV, on the schematic, for the sizes we tried: the XC sink
+array and its diodes from 30/2 to 42/2.8, the XC source array with its two reference
+units and the folding sources from 10/5 to 21.3/10, and the input pairs from 10/5 to 14/7.
+The 30 samples then read 6.0, 7.0 and 4.9 mV at tt, ff_hot and ss_cold.
 
-Three things set these sizes. Reference units longer than the units they copy read 6%
+Three things set those sizes. Reference units longer than the units they copy read 6%
 low in current, and the first try (reference units alone at twice W and L) gave 12 mV of
 systematic offset at tt. Even with W trimmed to match at tt, a longer reference pair
-gave 3 to 3.6 mV at ss_cold, so each array is scaled together with its reference units.
-The XC sink drains sit on XC, and at 57/3.8 the load-step undershoot at tt grew from 141
-to 147 mV, so the sink array stops at 42/2.8 (143.5 mV). The extra gate area on PB slows
-the PB fast start. The start-up at ss_cold went from 2.57 us and 3.3% to 3.82 us and
-4.4% (4.25 us and 5.6% with the divider alone). With xfspbn twice as wide it reads 2.84
-us and no overshoot, but that change to the bias is not made here.
+gave 3 to 3.6 mV at ss_cold, so each array has to be scaled together with its reference
+units. The XC sink drains sit on XC, and at 57/3.8 the load-step undershoot at tt grew
+from 141 to 147 mV, so the sink array stopped at 42/2.8 (143.5 mV).
+
+The larger sizes were not kept. The sign-off run of commit 1386bcb (resized core, PB
+fast-start sink xfspbn doubled, extracted) showed why:
+
+- The added PB gate area slows the PB fast start. With xfspbn at five units the ss_cold
+  start-up took 4.57 us with 10.5% overshoot. At ten units it met 3 us (2.59 us), but only
+  because the boost then drives PB 0.1 to 0.3 V past its level, so every PB source runs
+  hot through the ramp.
+- The same over-drive at ff_hot leaves the XC sink reference GR high when ready comes. Its
+  780 um2 of gates recover more slowly than PB, the sink array outpulls the sources, and VG
+  falls 0.13 V below its rest. The 0.3 us re-enable with no load peaked 42% (14.7% with the
+  kick clamp of the enable-sequence section).
+- bias_start at ss_cold read 1.05 us against 1 us, the tt start-up slowed from 1.63 to
+  2.54 us, and the undershoot at ff_hot grew from 164.8 to 169.7 mV.
+
+Degenerating the folding sources with 100 kOhm each, instead of enlarging them, first
+starved them, because the PB diode that they copied had no resistor. The core's offset
+bench then found no Z current following the tap error. The folding units now copy a diode
+of their own (xmfr, one unit with the same 100 kOhm), fed from NB at the tail's density,
+so the resistor drop is the same on both sides of the mirror and PB carries none of their
+gate area. That took the folding share out of the list and the tt sigma from 4.26 to
+3.75 mV (tools/offset_sensitivity.py). The XC sink array with its diodes at 42/2.8 and the
+input pairs at 14/7 load GR and the inputs, not PB, so they were kept from the larger
+sizes. The core's sign-off run on that netlist read 8.16 mV at worst (ff_hot) with an RMS
+of 3.16 mV over the 90 samples (3.22, 2.87 and 3.37 mV at tt, ss_cold and ff_hot). The XC
+source reference (xmsra, xmsrb, 1.67 mV) is now the largest PB term. A third reference
+unit would cost 1.45 uA that the quiescent budget does not have.
 
 ## Pass array, divider and enable
 
@@ -246,7 +270,7 @@ still 0.5 to 1 V from final. The charged output sees the imbalance and peaks 10.
 A kick current set by a resistor from PM (now in place) halved the PM excursion. An
 inhibit that drains RSP with 0.4 of a PB unit brought the peak to 4.5%, but with it the
 core alone has no DC operating point that ngspice can find (x_loop fails at every corner),
-so it was taken out. The row stays in signoff/pending.
+so it was taken out. The kick clamp further down fixed this case.
 
 **Supply ramp at ss_cold.** With EN tied to VIN on a 10 us ramp to 2.1 V, ready comes at
 about 1.7 V and the loop starts in dropout. Between 1.7 and 2.0 V the amplifier stacks
@@ -254,12 +278,52 @@ are at their limit and the X stage lags, so the output follows VIN past 1.8 V an
 7.6% high as VIN stops. An undervoltage lockout would have to sit between 1.95 and 2.1 V
 at every corner and was not tried.
 
+After the start-up changes below the worst case moved to ff_hot with 10 mA. With the NC
+diode at 24 squares, ready came near VIN = 1.45 V, the loop pulled VG down to 0.27 V in
+dropout, and the output ran to 1.91 V (6.5%) as VIN passed 2 V on the 10 us ramp to
+3.3 V. With the core as landed the same case peaks at 5.3% (2.1% at ss_cold, sign-off run
+of the landed netlist in a separate checkout). The row stays in signoff/pending.
+
 **Load release.** The output sink follows the X push current, which turns round in
 0.2 to 0.3 us at ss_cold, while the release peak is over within 0.12 us. The sink
 shortens the recovery (back within 2% in about 1 us) but leaves the peak at 271 mV at
 ss_cold (194 tt, 177 ff_hot). A VG pull-up driven from XC rising was tried and did
 nothing, because at ss_cold XC rises only 0.18 V during a release, below any threshold a
 single device gives. The release row stays in signoff/pending.
+
+The third attempt was made on the enlarged core of commit 1386bcb and started from an
+estimate at ss_cold. VG has to rise from 0.56 V to about
+1.05 V before the pass lets go, into about 5 pF once Cd is counted. Z can give it about
+20 uA, because the Cc path stops adding once its current exceeds the idle current of the
+XC cascode (xmnzc) and the Z push copies wait for the X push. VG then rises at about
+4 V/us, the pass conducts for about 40 ns after the edge, and the 27 pC left over is the
+284 mV peak. Raising Cc alone does nothing (25 pF gave 267 mV). A capacitor from VOUT
+into ZP does add, since the push side has no such limit: 5, 10 and 20 pF gave 187, 166
+and 151 mV. It costs phase margin, though (the VG cut fell to about 40 deg at 300 uA),
+because above a few MHz the ZP path passes the gm of xmpzc rather than a capacitive
+current. These ZP runs used ideal capacitors and missed the kit's hsa mode (see the last
+paragraph), so read them as trends.
+
+To keep the gm small we moved two of the eleven Z source units onto a node of their own,
+ZF, with a wide cascode (W/L 32, about 3 uA, near weak inversion) into Z, put 20 pF from
+VOUT on ZF and took Cd to 1.8 pF for margin. On the extracted core the release came down
+to 160 mV at ss_cold (146 tt, 149 ff_hot) with the margin at 45.5 deg. Three things broke:
+
+| Effect | Figure | Cause |
+|---|---|---|
+| First undershoot, ff_hot | 212.6 mV (was 169.7) | ZF rests only 16 mV above the no-load VG, so the cascode is in triode and the 20 pF loads VG as a second Cd |
+| Repeated undershoot, ss_cold | 218.0 mV (was 134.9) | VG still winds up to 1.6 V after a release because the X stage turns round late; the old peak left charge on the output that covered the next step |
+| Start-up, every corner | 4.5 to 5.0 us (was 2.0 to 2.6) | the ZF path lifts VG while the output ramps |
+
+A narrower cascode (W/L 8) lifted ZF, but ff_hot still undershot by 191 mV and the
+ss_cold release rose to 190 mV. The attempt was backed out.
+We take from it that the release cannot be fixed at the Z output alone. The VG windup
+after a release has to be cured first, or a lower peak only moves the damage into the
+step that follows.
+
+Note that a run folder's run.sp must be rerun with the run's spice/.spiceinit beside
+it. Without `ngbehavior=hsa` the same deck gave 168 mV of ff_hot undershoot against
+212.6 mV from signoff.
 
 **Undershoot after the redesign.** Thirty-one single and combined changes of Cc, Cd, pass
 width, k, RGM, XC bias, NC bypass and cascode size were run with the load_step and loop
@@ -327,13 +391,41 @@ The layout now gives the bias block its own bands and keeps those nets on short 
 from the extracted netlist the same bench gives 2.69 us and 3.8%, so what is left is the
 X stage's turn-round at ss_cold, not one net. A faster turn-round needs more tail current
 than the quiescent budget leaves, or a pull path that stays out of triode while slewing,
-and neither has been tried.
+and neither had been tried. The raised NC below is the second.
+
+**Kick strength against VIN.** The start-up kick couples the enable edge onto S, and
+xms1 pulls PM down through 70 kOhm from S. Unclamped, S reached 2.9 V at 3.3 V, the kick
+ran 2.5 times stronger at ff_hot than at ss_cold and PM fell 1 V past its level. NB
+followed, every boosted line overshot, and ready came on lines still far from final. Two
+diodes now clamp S at two Vgs, so the kick weakens as Vt falls. On the first core sizes
+the short re-enable at ff_hot went from 6.0% to 1.05% (`signoff sim signoff/shale_rail.toml
+reenable --corner ff_hot`, extracted core).
+
+**Start-up at ss_cold after the layout.** Each line is the startup bench at ss_cold on the
+extracted core, at 1 mA and with the divider alone. The first four were run on the core
+with the larger PB-side devices described in the error-amplifier section.
+
+| Change | 1 mA | Divider alone | Note |
+|---|---|---|---|
+| larger PB-side devices, PB fast-start sink doubled | 2.59 us, 0% | 3.51 us, 0.5% | met only through PB over-drive; ff_hot re-enable 42% |
+| the same with the soft-start at 0.2 us instead of 0.4 us | 2.95 us, 3.8% | 3.21 us, 5.0% | the output arrives at full slew |
+| the same with the PB boost diode doubled too | 3.72 us, 11.9% | 4.08 us, 13.4% | PB at its own density, no over-drive |
+| first sizes, kick clamp | 3.21 us, 7.9% | 3.78 us, 9.0% | ss_cold re-enable 7.4% |
+| first sizes, kick clamp, PB sink doubled | 2.65 us, 3.0% | 2.88 us, 3.9% | ff_hot re-enable 8.9% |
+| first sizes, kick clamp, NC diode at 16 squares | 2.75 us, 4.7% | 3.19 us, 5.7% | re-enable met at both corners |
+| NC at 24 squares | 2.54 us, 3.6% | 2.85 us, 4.6% | core_offset 16.6 mV on that extraction's draw |
+| NC at 32 squares | 2.47 us, 3.2% | 2.75 us, 4.1% | x_loop finds no operating point at tt |
+| NC at 28 squares, folding units on their own degenerated diode, XC sink and input pairs enlarged (as landed) | 2.34 us, 2.1% | 2.53 us, 3.0% | |
+
+The PB over-drive worked at ss_cold because the hot PB family held NC above its final
+level during the ramp, so the X pull device stayed out of triode. A higher NC does the same
+without disturbing the Z copies. Taking the folding units off PB shortened the PB settling,
+and the start then needed no over-drive at all.
 
 **Core offset.** The core_offset row read 9.75 mV at ff_hot against 9 mV with the first
-layout. With the layout that shortened the bias wiring it reads 7.74 mV (tt sample 30) in
-the clean-clone CI run of commit 18ff8af, but the offset's spread did not change: the RMS of
-the 90 samples is 4.0 mV (3.8 to 4.3 mV by corner) against the 2.4 mV planned. The new
-extraction lists its devices in another order, so the mismatch draws differ, and the row
-now passes on those draws rather than on a smaller spread. Larger matched devices in the
-input pairs, the folding sources and the XC source and sink units are being sized against
-it and are not in this commit.
+layout, and 7.74 mV (tt sample 30) with the layout that shortened the bias wiring. The
+spread did not change (RMS 4.0 mV over 90 samples against 2.4 mV planned), so that pass
+rested on the draw. The next extractions showed it: raising NC alone to 24 and 28
+squares reordered the extracted devices and the same row read 16.6 mV and 9.13 mV. The
+sizing and the folding-source degeneration in the error-amplifier section above brought
+the RMS to 3.16 mV.
