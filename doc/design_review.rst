@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed twice before transistor work: the first review of the
 requirements and the plan, and a second review of the fixed plan. Neither review ran
-a simulation. The table keeps each finding with the run that now covers it. Figures are from the schematic at the corner named, from the
-sign-off run quoted in the README unless another command is given.
+a simulation. The tables keep each finding with the run that covers it. Figures in the first two
+tables were taken on the schematic at the corner named (``signoff sim ... --schematic``)
+when each finding was closed, before the core was drawn. The circuit has changed since,
+and its current figures are in the README's table.
 
 First review
 ------------
@@ -138,7 +140,7 @@ Second review
 Review of the first built regulator
 -----------------------------------
 
-Figures are from the local sign-off run named in the README (core extracted) unless a
+Figures are from the clean-clone CI run of commit c2ec451 (core extracted) unless a
 ``signoff sim ... --schematic`` run is named.
 
 .. list-table::
@@ -155,40 +157,43 @@ Figures are from the local sign-off run named in the README (core extracted) unl
      - critical
      - VG held at VIN until the core's ready signal; bias lines boosted to their own
        levels until ready; soft-start on Y2 from halfway between FB and REF; output sink.
-     - reenable (EN low 0.3 and 20 us, 0, 1 and 10 mA): 7.4% at ss_cold, 6.0% at ff_hot,
-       0.85% at tt, extracted, missed and listed.
+     - reenable (EN low 0.3 and 20 us, 0, 1 and 10 mA): peak 1.94% at ff_hot (1.94%
+       ss_cold, 1.24% tt), back within 2% in 2.41 us at worst, met. The kick clamp and the
+       raised NC level fixed the last 7.4% (doc/failures.md).
    * - 11
      - Enabling into the divider alone overshot 32% at ff_hot, VG rang under the clamp.
      - critical
      - The same sequence; the clamp is off until release and sinks 3 uA at most, its
        sink at its diode's length.
-     - startup at 0 and 10 mA: 8.95% at ss_cold with the divider alone, missed; ff_hot
-       0.02%. clamp_stability (0.2 uA step into VG while the clamp holds it): second
+     - startup at 0 and 10 mA: 3.0% at ss_cold with the divider alone, 2.53 us, met;
+       ff_hot and tt below 0.001%. clamp_stability (0.2 uA step into VG while the clamp holds it): second
        peak 0% at every corner, extracted core (``signoff sim``).
    * - 12
      - A supply ramp with EN tied high overshot 10 to 12% at ss_cold.
      - major
      - Ready gating and the output sink.
-     - supply_ramp (1 and 10 us, 0, 1 and 10 mA): 6.2% at ss_cold, missed; the loop
-       starts in dropout near 1.7 V (doc/failures.md).
+     - supply_ramp (1 and 10 us, 0, 1 and 10 mA): 5.32% at ff_hot with 10 mA on the
+       10 us ramp, missed and listed (2.12% ss_cold); the loop winds VG down in dropout
+       (doc/failures.md).
    * - 13
      - A 10 to 0 mA release overshot 267 mV at ss_cold and nothing pulled VOUT down.
      - major
      - Output sink, 200 times the X push current beyond a 1.5% band; project row.
-     - load_step release: 282 mV at ss_cold, 204 mV at tt, missed; the sink shortens
-       the recovery but acts after the peak (doc/failures.md).
+     - load_step release: 280.8 mV at ss_cold, 201.7 mV at tt, missed and listed after
+       three attempts; the sink shortens the recovery but acts after the peak
+       (doc/failures.md).
    * - 14
      - Start-up at ss_cold rode on a bias overshoot and had no margin.
      - major
      - Designed sequence: kick through a resistor, boosted lines, integrating ready,
        soft-start, 10 uA VG pull-down while VOUT is low.
-     - startup at 1 mA: 3.20 us at ss_cold extracted with the short-wired layout, missed
-       (schematic 2.57 us); bias_start 0.76 us at ss_cold (``signoff sim``, schematic
-       parts).
+     - startup at 1 mA: 2.34 us and 2.1% at ss_cold (2.45 us tt, 2.11 us ff_hot), met,
+       after the kick clamp and the raised NC level; bias_start 0.64 us at ss_cold
+       (schematic parts).
    * - 15
      - Benches started from the easy state and x_loop and headroom had the wrong loads.
      - minor
      - New reenable and supply_ramp benches, startup at 0 and 10 mA, release and duty
        cycle peaks; x_loop loads Z with the pass array, Cd and Cc; headroom holds Z at the
        10 mA gate level.
-     - x_loop 57.6 deg at tt (62.4 ss_cold, 68.4 ff_hot); headroom 400 mV at ss_cold.
+     - x_loop 56.1 deg at tt (63.5 ss_cold, 65.7 ff_hot); headroom 280 mV at ss_cold.

@@ -62,7 +62,7 @@ charged output sees no step. While VOUT is below about 0.8 V a 10 uA pull-down w
 to conduction. An output sink, driven by the X push current beyond a band of about 1.5%,
 pulls VOUT down after a release, a re-enable or a supply ramp, and draws leakage only in
 regulation. With the core extracted the output is within 2% 2.1 to 2.6 us after enable
-at every corner at 0, 1 and 10 mA. It overshoots at most 3% (ss_cold with the divider
+at every corner at 0, 1 and 10 mA. It overshoots 3.0% at most (ss_cold with the divider
 alone) and does not overshoot at tt and ff_hot. These are the startup rows of the CI run
 named under Results. A re-enable from a charged output settles within 2.5 us with at most
 2% overshoot in the same run.
@@ -72,46 +72,46 @@ named under Results. A re-enable from a charged output settles within 2.5 us wit
 The core (ddcc_core) is drawn by layout/ddcc_core.py, clean in Magic and KLayout DRC and
 matched in netgen LVS by `signoff run signoff/ddcc_core.toml`, and every whole-regulator
 row below simulates its Magic extraction. The other blocks are schematics. The table was
-typed out by `tools/results_table.py` from the clean-clone `.ci/run` of commit 134e87c
-(2026-12-24, empty HOME, 1662 s of CI wall time), whose two sign-off runs ended in
+typed out by `tools/results_table.py` from the clean-clone `.ci/run` of commit c2ec451
+(2026-12-24, empty HOME, 1532 s of CI wall time), whose two sign-off runs ended in
 SIGNOFF PASS for ddcc_core and SIGNOFF OPEN for shale_rail. The tt column is the worst
 typical-corner value of each row. The status column is signoff's own wording: its "on the
 schematic" refers to pass_array, divider and enable, which the run simulated from their
 netlists, while ddcc_core is its extraction in every row. Missed rows stand in signoff/pending with the attempts
-in doc/failures.md. In the same run the core's own row, core_offset, reads 7.74 mV (tt
-sample 30) against 9 mV, on an offset spread (RMS 4.0 mV over 90 samples) wider than the
-2.4 mV planned.
+in doc/failures.md. In the same run the core's own row, core_offset, reads 8.16 mV (ff_hot
+sample 8) against 9 mV, with an RMS of 3.16 mV over its 90 samples against the 2.4 mV
+planned.
 
 | Row | Limit | tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, typical corner alone | at most 2 | 0.03969 | 0.039687 | % | tt | met on the schematic |
-| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.03969 | 0.057573 | % | ff_hot | met on the schematic |
-| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.05167 | 0.17789 | % | ff_hot vdd=3.3 | met on the schematic |
-| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.355 | 1.473 | % | ff_hot vdd=3.3 sample 18 | met on the schematic |
-| Dropout at 10 mA, slow corner, -40 C | at most 250 | stated at ss_cold | 132.63 | mV | ss_cold | met on the schematic |
-| Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, every corner | at most 150 | 143.4 | 164.82 | mV | ff_hot | missed on the schematic |
-| Enable to within 2% of final output at 1 mA load | at most 3 | 1.625 | 3.2014 | us | ss_cold | missed on the schematic |
-| Output overshoot after enable at 1 mA load | at most 5 | 0.004423 | 7.9099 | % | ss_cold | missed on the schematic |
-| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 48.37 | 47.657 | deg | ff_hot iload=1m | met on the schematic |
-| Input current with no load, reference excluded, typical corner, 27 C | at most 60 | 56.95 | 56.952 | uA | tt | met on the schematic |
-| Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.041179 | uA | ff_hot | met on the schematic |
-| Supply rejection at 100 kHz, 10 mA load | at least 30 | 28.98 | 23.168 | dB | ss_cold | missed on the schematic (stretch) |
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, typical corner alone | at most 2 | 0.1048 | 0.10483 | % | tt | met on the schematic |
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.1048 | 0.11188 | % | ss_cold | met on the schematic |
+| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.1222 | 0.32622 | % | ff_hot vdd=3.3 | met on the schematic |
+| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.296 | 1.4787 | % | ff_hot vdd=3.3 sample 18 | met on the schematic |
+| Dropout at 10 mA, slow corner, -40 C | at most 250 | stated at ss_cold | 137.17 | mV | ss_cold | met on the schematic |
+| Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, every corner | at most 150 | 142.8 | 161.69 | mV | ff_hot | missed on the schematic |
+| Enable to within 2% of final output at 1 mA load | at most 3 | 2.448 | 2.4478 | us | tt | met on the schematic |
+| Output overshoot after enable at 1 mA load | at most 5 | 0.0002245 | 2.064 | % | ss_cold | met on the schematic |
+| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 45.66 | 45.66 | deg | tt iload=300u | met on the schematic |
+| Input current with no load, reference excluded, typical corner, 27 C | at most 60 | 58.5 | 58.503 | uA | tt | met on the schematic |
+| Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.041645 | uA | ff_hot | met on the schematic |
+| Supply rejection at 100 kHz, 10 mA load | at least 30 | 27.5 | 21.927 | dB | ss_cold | missed on the schematic (stretch) |
 | Worst undershoot over the long duty-cycled burst record, Verilog-A model | at most 80 | not measured |  | mV |  | not measured (stretch) |
-| Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 57.64 | 57.637 | deg | tt | met on the schematic |
-| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.01648 | 0.75916 | us | ss_cold | met |
-| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | 400 | mV | ss_cold | met on the schematic |
+| Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 56.05 | 56.053 | deg | tt | met on the schematic |
+| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.0195 | 0.64299 | us | ss_cold | met |
+| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | 280 | mV | ss_cold | met on the schematic |
 | Verilog-A model against the transistors on load-step undershoot, same corner | at most 15 | not measured |  | % |  | not measured |
-| Smallest settled pass current with the output held low, every corner | at least 20 | 24.41 | 24.407 | mA | tt | met on the schematic |
-| Largest settled pass current with the output held low, every corner | at most 60 | 37.25 | 55.038 | mA | ff_hot | met on the schematic |
-| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 0.09343 | 0.24106 | % | ss_cold | met on the schematic |
-| Enable to within 2% of final output with the divider alone and at 10 mA | at most 3 | 1.65 | 3.7772 | us | ss_cold iload=0 | missed on the schematic |
-| Output overshoot after enable with the divider alone and at 10 mA | at most 5 | 0.004633 | 8.9503 | % | ss_cold iload=0 | missed on the schematic |
-| Output peak above final after EN low for 0.3 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 0.8523 | 7.4143 | % | ss_cold | missed on the schematic |
-| Re-enable edge to within 2% of final output from a charged output, 0, 1 and 10 mA, worst case | at most 3 | 2.021 | 3.334 | us | ss_cold | missed on the schematic |
-| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 2.703 | 6.2001 | % | ss_cold | missed on the schematic |
-| Output peak above the settled no-load level after each 10 to 0 mA release with a 100 ns edge, worst release | at most 150 | 203.6 | 282.3 | mV | ss_cold | missed on the schematic |
-| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 0.004546 | 7.8986 | % | ss_cold | missed on the schematic |
-| Output peak above the settled 1 mA level after the 10 to 1 mA release of the duty cycle | at most 150 | 120.8 | 187.67 | mV | ss_cold | missed on the schematic |
+| Smallest settled pass current with the output held low, every corner | at least 20 | 24.49 | 24.494 | mA | tt | met on the schematic |
+| Largest settled pass current with the output held low, every corner | at most 60 | 36.99 | 54.378 | mA | ff_hot | met on the schematic |
+| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 1.108 | 1.1084 | % | tt | met on the schematic |
+| Enable to within 2% of final output with the divider alone and at 10 mA | at most 3 | 2.453 | 2.5327 | us | ss_cold iload=0 | met on the schematic |
+| Output overshoot after enable with the divider alone and at 10 mA | at most 5 | 0.0002049 | 3.0108 | % | ss_cold iload=0 | met on the schematic |
+| Output peak above final after EN low for 0.3 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 1.244 | 1.9417 | % | ff_hot | met on the schematic |
+| Re-enable edge to within 2% of final output from a charged output, 0, 1 and 10 mA, worst case | at most 3 | 2.406 | 2.4064 | us | tt | met on the schematic |
+| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 1.078 | 5.3246 | % | ff_hot | missed on the schematic |
+| Output peak above the settled no-load level after each 10 to 0 mA release with a 100 ns edge, worst release | at most 150 | 201.7 | 280.84 | mV | ss_cold | missed on the schematic |
+| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 0.001808 | 2.0451 | % | ss_cold | met on the schematic |
+| Output peak above the settled 1 mA level after the 10 to 1 mA release of the duty cycle | at most 150 | 118.8 | 186.2 | mV | ss_cold | missed on the schematic |
 | VG clamp acting with the divider alone: second peak of VG after a 0.2 uA step into VG, as a share of the first, worse edge | at most 20 | 0 | 0 | % | tt | met on the schematic |
 
 ![Layout of ddcc_core](doc/ddcc_core_layout.png)
