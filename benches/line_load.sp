@@ -1,10 +1,22 @@
-shale-rail output accuracy over load, line and load regulation
+shale-rail output accuracy over load and line, load and line regulation
 .include ../cells/ldo.spice
 .include fixture.spice
 
-vin vin 0 {vdd}
-ven en 0 1.8
-viset iset 0 0
+* A DC sweep of the whole regulator needs gmin stepping at nearly every point and leaves
+* the ready latch to the solver, so we enable it and read settled windows of one transient.
+
+* load 0, 0.1, 1, 3 and 10 mA at vdd, then 1 mA, each step in 1 us
+viset iset 0 pwl(0 0 9u 0 10u 0.1 12.5u 0.1 13.5u 1 16u 1 17u 3 19.5u 3 20.5u 10 23.5u 10
++ 24.5u 1)
+
+* supply vdd, then the other end of the input range at 1 mA
+* A line step leaves a tail of about 1.5 us, so the step is single and held for 8 us.
+* The start-up tail at ss_cold, 3.3 V, lasts about 5 us.
+.param vline = {vdd < 2.7 ? 3.3 : 2.1}
+vin vin 0 pwl(0 {vdd} 28u {vdd} 30u {vline})
+
+ven en_drive 0 pulse(0 1.8 0.2u 1n 1n 100u 200u)
+ren en_drive en 1k
 xload vout iset softload
 xref ref refsource
 xcl vout loadcap
@@ -12,33 +24,38 @@ xdut vin vout 0 ref en ldo
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vin)
+tran 10n 38u 0 50n
 
-* load 0 to 10 mA at vdd
-dc viset 0 10.5 0.5
-meas dc vmax max v(vout) from=0 to=10
-meas dc vmin min v(vout) from=0 to=10
-meas dc v_no_load find v(vout) at=0
-meas dc v_full_load find v(vout) at=10
-let load_reg = 1e3 * (v_no_load - v_full_load) / 10
+* each window ends where its level is left, and is read over its last 0.4 us
+compose ends values 9u 12.5u 16u 19.5u 23.5u 28u 38u
+let levels = vector(7)
+let k = 0
+while k < 7
+  let stop = ends[k]
+  let middle = stop - 0.2u
+  let start = stop - 0.4u
+  meas tran half_first_v avg v(vout) from=$&start to=$&middle
+  meas tran half_second_v avg v(vout) from=$&middle to=$&stop
+  if abs(half_second_v - half_first_v) > 0.2m
+    echo "error: the output is still moving in the window ending at $&stop s"
+    quit 1
+  end
+  let levels[k] = (half_first_v + half_second_v) / 2
+  let k = k + 1
+end
+
+let load_reg = 1e3 * (levels[0] - levels[4]) / 10
+meas tran vin_before find v(vin) at=28u
+meas tran vin_after find v(vin) at=38u
+let line_reg = 1e3 * (levels[6] - levels[5]) / (vin_after - vin_before)
+let error_pct = 100 * vecmax(abs(levels - 1.8)) / 1.8
+let no_load = levels[0]
+let full_load = levels[4]
+echo "vout_no_load_v = $&no_load"
+echo "vout_full_load_v = $&full_load"
 echo "load_reg_mv_per_ma = $&load_reg"
-* kept as a variable, because the next sweep makes a new current plot
-let error_load = 100 * max(abs(vmax - 1.8), abs(vmin - 1.8)) / 1.8
-set error_load = "$&error_load"
-
-* supply 2.1 to 3.3 V at 1 mA
-alter viset dc = 1
-dc vin 2.1 3.4 0.3
-meas dc v_low_line find v(vout) at=2.1
-meas dc v_high_line find v(vout) at=3.3
-meas dc vmax_line max v(vout) from=2.1 to=3.3
-meas dc vmin_line min v(vout) from=2.1 to=3.3
-let line_reg = 1e3 * (v_high_line - v_low_line) / 1.2
 echo "line_reg_mv_per_v = $&line_reg"
-
-* error magnitude, the largest over both sweeps
-let error_line = 100 * max(abs(vmax_line - 1.8), abs(vmin_line - 1.8)) / 1.8
-let error_pct = max($error_load, error_line)
 echo "vout_error_pct = $&error_pct"
 .endc
 .end
