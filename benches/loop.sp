@@ -18,11 +18,19 @@ xload vout iset softload
 xref ref refsource
 xcl vout loadcap
 
+* Newton alone finds no op of the enabled regulator, and gmin or source stepping could
+* leave the ready latch either way, so each op is checked for the regulating state.
+
 .control
 set num_threads=1
 
 op
 let vout_dc = v(vout)
+let ready = v(xdut.rdy) / v(vin)
+if abs(vout_dc - 1.8) > 0.036 or ready < 0.9
+  echo "error: the op is not the regulating state (vout $&vout_dc V, ready $&ready of vin)"
+  quit 1
+end
 echo "vout_v = $&vout_dc"
 alter vvg ac = 1
 ac dec 40 1k 1g
@@ -45,6 +53,11 @@ alter ifb ac = 0
 alter viset dc = 0
 op
 let vout_dc = v(vout)
+let ready = v(xdut.rdy) / v(vin)
+if abs(vout_dc - 1.8) > 0.036 or ready < 0.9
+  echo "error: the op is not the regulating state (vout $&vout_dc V, ready $&ready of vin)"
+  quit 1
+end
 echo "vout_0ma_v = $&vout_dc"
 alter vvg ac = 1
 ac dec 40 1k 1g
