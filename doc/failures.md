@@ -154,8 +154,14 @@ undershoot (137 and 131 mV at tt) but dropped the 1 mA margin to 43 and 39 degre
 
 **Line-load bench read 1.4% from the start-up.** The first bench ramped the load in a
 transient right after start-up, so the no-load start-up tail and the ramp's first
-microsecond were read as accuracy. The bench is now a DC sweep of load and of supply,
-which is what the accuracy row states.
+microsecond were read as accuracy. The bench then became a DC sweep of load and of
+supply. That sweep needed gmin stepping at almost every point (about 45 s a run, 140 of
+CI's 180 core-minutes over the mismatch run), so the bench is a transient again, read
+only in windows that have stopped moving: each level is the mean of the last 0.4 us
+before the next step, and its two halves must agree within 0.2 mV. The start-up gets
+8.8 us, because at ss_cold and 3.3 V its tail still moved 0.2 mV in 0.2 us at 5.8 us.
+A line step leaves a tail of about 1.5 us, so the supply moves once, to the other end
+of its range, and is held for 8 us.
 
 **Repeated load step after a release (undershoot row).** After a 10 mA release VOUT
 overshoots, Z drives VG to VIN and only the divider discharges the output, so a step
