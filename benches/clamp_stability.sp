@@ -28,7 +28,7 @@ istep 0 xdut.vg pwl(0 0 50u 0 50.001u 0.2u 55u 0.2u 55.001u 0)
 set num_threads=1
 save v(vout) v(xdut.vg) @m.xdut.xtop.xen.xclampsink.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @istep[current]
-tran 1n 60.5u 0 2n
+tran 1n 60.5u 0 10n
 let iclamp = @m.xdut.xtop.xen.xclampsink.msky130_fd_pr__nfet_g5v0d10v5[id]
 let istep = @istep[current]
 write clamp_stability.raw v(vout) v(xdut.vg) iclamp istep

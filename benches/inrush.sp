@@ -32,7 +32,7 @@ let start_max = -1e9
 foreach level 0 0.6 1.2 1.7
   alterparam vhold = $level
   reset
-  tran 2n 12u 0 2n
+  tran 2n 12u 0 5n
 
   * The limit follows IBLIM, which takes several us to settle after enable, so the
   * settled figures come from the last 2 us. The sentinels stay if a measure fails.

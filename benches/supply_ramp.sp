@@ -28,7 +28,7 @@ xfast10 vin_fast vout_fast10 iset10 ramp_case
 .control
 set num_threads=1
 save v(vout_slow0) v(vout_slow1) v(vout_slow10) v(vout_fast0) v(vout_fast1) v(vout_fast10)
-tran 2n 25.5u 0 5n
+tran 2n 25.5u 0 20n
 write supply_ramp.raw v(vout_slow0) v(vout_slow1) v(vout_slow10) v(vout_fast0)
 + v(vout_fast1) v(vout_fast10)
 .endc
