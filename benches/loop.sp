@@ -12,17 +12,17 @@ vfb fb_div fb_core dc 0 ac 0
 ifb 0 fb_core dc 0 ac 0
 
 vin vin 0 {vdd}
-ven en 0 1.8
+ven en 0 pwl(0 0 0.2u 0 0.201u 1.8)
 viset iset 0 dc {iload * 1000}
 xload vout iset softload
 xref ref refsource
 xcl vout loadcap
 
-* Newton alone finds no op of the enabled regulator, and gmin or source stepping could
-* leave the ready latch either way, so each op is checked for the regulating state.
-
+* benches/settled_op.py runs this deck with nodesets from a transient that enables the
+* regulator, so each op starts from the regulating state. It is checked all the same.
 .control
 set num_threads=1
+alter @ven[pwl] = [ 0 1.8 1 1.8 ]
 
 op
 let vout_dc = v(vout)
