@@ -25,8 +25,8 @@ tables: build/tables/index.csv
 sizing: tables
 	$(VPY) tools/sizing.py --tables build/tables
 
-# whole regulator through its duty cycle at the typical corner
-run: venv
+# whole regulator through its duty cycle at the typical corner, on the drawn core
+run: venv layout
 	signoff sim signoff/shale_rail.toml duty_cycle --corner tt
 
 pytest: venv
@@ -45,17 +45,32 @@ clean:
 
 # README plots from the last sign-off run
 plots: venv
+	@test -d build/signoff/shale_rail/spec || \
+	  { echo "plots: no sign-off run in build/signoff/shale_rail (make signoff)"; exit 1; }
 	$(VPY) tools/plots.py build/signoff/shale_rail/spec doc
 
 # layout core, drawn from its netlist, its picture and its wiring capacitance per net
 .PHONY: layout layout-png wire-caps
 
-layout: venv
+GDS := build/gds/ddcc_core.gds
+
+$(GDS): layout/ddcc_core.py $(wildcard cells/*.spice) | $(VPY)
 	$(VPY) layout/ddcc_core.py
 
+layout: $(GDS)
+
 layout-png: layout
-	$(VPY) layout/plot_layout.py build/gds/ddcc_core.gds doc/ddcc_core_layout.png
+	$(VPY) layout/plot_layout.py $(GDS) doc/ddcc_core_layout.png
 
 wire-caps: layout
 	signoff extract signoff/ddcc_core.toml
 	$(VPY) tools/wire_caps.py build/extracted/ddcc_core.spice $(NETS)
+
+# tap offset sigma of the core, device by device, from one schematic run (CORNER=tt)
+.PHONY: offset-sensitivity
+CORNER ?= tt
+OFFSET_RUN := build/signoff/ddcc_core.sim.core_offset/spec/core_offset/$(CORNER)
+
+offset-sensitivity: venv
+	signoff sim signoff/ddcc_core.toml core_offset --corner $(CORNER) --samples 0 --schematic
+	$(VPY) tools/offset_sensitivity.py $(OFFSET_RUN)/run.sp --out build/offset_sensitivity/$(CORNER)

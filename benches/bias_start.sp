@@ -110,7 +110,8 @@ if rdy_final_slow < rdy_low
   quit
 end
 
-* Times count from the enable edge, or from the end of a supply ramp.
+* Times count from the enable edge, or from the start of a supply ramp (1 us), so a bias
+* that starts while VIN is still rising reads the time it took.
 * The last upward crossing of 90% is used, so a dip after a first crossing counts.
 let threshold_edge1 = 0.9*final_edge1
 let threshold_edge2 = 0.9*final_edge2
@@ -172,12 +173,20 @@ end
 
 let start_edge1 = t_edge1 - 2u
 let start_edge2 = t_edge2 - 40u
-let start_fast = t_fast - 2u
-let start_slow = t_slow - 101u
+let start_fast = t_fast - 1u
+let start_slow = t_slow - 1u
+
+* On the 100 us ramp the bias waits for VIN, so its time is the ramp's and stays out of
+* the worst case. It must arrive before VIN reaches 2.1 V, the bottom of the supply range.
+let ramp_100us_vin_v = vin_final * start_slow / 100u
+if ramp_100us_vin_v > 2.1
+  echo "error: on the 100 us ramp the bias reaches 90% only at VIN = $&ramp_100us_vin_v V"
+  quit
+end
+
 * max() is the two-argument function here, not the vector maximum
 let valid = 0
-let worst = max(max(start_edge1, start_edge2), max(start_fast, start_slow))
-let worst = max(worst, 0)
+let worst = max(max(start_edge1, start_edge2), start_fast)
 let start_us = worst*1e6
 let edge_us = start_edge1*1e6
 let reenable_us = start_edge2*1e6
@@ -186,21 +195,22 @@ let ramp_100us_us = start_slow*1e6
 let bias_ua = final_edge1*1e6
 let ready_edge1 = tr_edge1 - 2u
 let ready_edge2 = tr_edge2 - 40u
-let ready_fast = tr_fast - 2u
-let ready_slow = tr_slow - 101u
-let ready_worst = max(max(ready_edge1, ready_edge2), max(ready_fast, ready_slow))
+let ready_fast = tr_fast - 1u
+let ready_slow = tr_slow - 1u
+let ready_worst = max(max(ready_edge1, ready_edge2), ready_fast)
 let ready_us = ready_worst*1e6
 let ready_edge_us = ready_edge1*1e6
 let ready_reenable_us = ready_edge2*1e6
 let ready_ramp_1us_us = ready_fast*1e6
 let ready_ramp_100us_us = ready_slow*1e6
-let valid = (start_us ge 0) * (bias_ua gt 0) * (ready_us gt 0)
+let valid = (start_us gt 0) * (start_slow gt 0) * (bias_ua gt 0) * (ready_us gt 0)
 if valid > 0
   echo "start_us = $&start_us"
   echo "edge_us = $&edge_us"
   echo "reenable_us = $&reenable_us"
   echo "ramp_1us_us = $&ramp_1us_us"
   echo "ramp_100us_us = $&ramp_100us_us"
+  echo "ramp_100us_vin_v = $&ramp_100us_vin_v"
   echo "bias_ua = $&bias_ua"
   echo "ready_us = $&ready_us"
   echo "ready_edge_us = $&ready_edge_us"

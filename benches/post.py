@@ -19,12 +19,13 @@ from shale_meas.cli import print_figures  # noqa: E402
 from shale_meas.raw import RawFileError  # noqa: E402
 
 VOUT_TARGET = 1.8
+REGULATED_PCT = 2.0
 
 
 def startup(folder):
     t, vout, ref = transient(folder, "startup.raw", "vout", "ref")
     enable_at = 2e-6
-    final = wave.settled_level(t, vout, t[-1] - 1.2e-6, t[-1])
+    final = wave.regulated_level(t, vout, t[-1] - 1.2e-6, t[-1], VOUT_TARGET, REGULATED_PCT)
     settle = wave.settling_time(t, vout, enable_at, tol_pct=2.0, final=final)
     overshoot = wave.overshoot_pct(t, vout, enable_at, final=final)
     ref_before = wave.window_mean(t, ref, 1e-6, enable_at)
@@ -37,22 +38,33 @@ def startup(folder):
 # settled windows of the duty cycle: 1 mA, 10 mA, 1 mA, 2.1 V, back to vdd, re-enabled
 DUTY_WINDOWS = [(8e-6, 11e-6), (18e-6, 21e-6), (28e-6, 31e-6), (38e-6, 41e-6),
                 (48e-6, 51e-6), (66e-6, 69e-6)]
+DUTY_REENABLE = 59e-6
+DUTY_PART_CHARGE = (0.1, 0.9)
 
 
 def duty_cycle(folder):
     t, vout = transient(folder, "duty_cycle.raw", "vout")
     worst, index = wave.worst_window_error(t, vout, DUTY_WINDOWS, VOUT_TARGET)
-    settle = wave.settling_time(t, vout, 59e-6, tol_pct=2.0, final=None, tail_fraction=0.1)
 
     # enable from 0 V and re-enable from half charge, each against the level it settles to
-    first = enable_peak_pct(t, vout, 1e-6, 11e-6, wave.settled_level(t, vout, 8e-6, 11e-6))
-    again = enable_peak_pct(t, vout, 59e-6, 69e-6, wave.settled_level(t, vout, 66e-6, 69e-6))
+    first_level = wave.regulated_level(t, vout, 8e-6, 11e-6, VOUT_TARGET, REGULATED_PCT)
+    again_level = wave.regulated_level(t, vout, 66e-6, 69e-6, VOUT_TARGET, REGULATED_PCT)
+    first = enable_peak_pct(t, vout, 1e-6, 11e-6, first_level)
+    again = enable_peak_pct(t, vout, DUTY_REENABLE, 69e-6, again_level)
+    settle = wave.settling_time(t, vout, DUTY_REENABLE, tol_pct=2.0, final=again_level)
+
+    # the re-enable must meet a partly charged output, not an empty or a full one
+    at_edge = float(np.interp(DUTY_REENABLE, t, vout))
+    low, high = (share * VOUT_TARGET for share in DUTY_PART_CHARGE)
+    if not low <= at_edge <= high:
+        raise wave.MeasureError(f"the output is at {at_edge:.4g} V at the re-enable edge, "
+                                f"outside {low:.3g} to {high:.3g} V")
 
     # 10 to 1 mA release, against the 1 mA level that follows it
-    level = wave.settled_level(t, vout, 28e-6, 31e-6)
+    level = wave.regulated_level(t, vout, 28e-6, 31e-6, VOUT_TARGET, REGULATED_PCT)
     release = wave.peak_above(t, vout, 21e-6, 31e-6, level)
     return [("vout_error_pct", worst), ("worst_window", index + 1),
-            ("reenable_settle_us", settle * 1e6),
+            ("reenable_settle_us", settle * 1e6), ("vout_at_reenable_v", at_edge),
             ("enable_peak_pct", max(first, again)), ("first_enable_peak_pct", first),
             ("reenable_peak_pct", again), ("release_peak_mv", release * 1e3)]
 
@@ -69,7 +81,7 @@ RELEASES = [(20e-6, 20.3e-6), (25e-6, 25.6e-6), (30e-6, 31.1e-6), (36e-6, 38.1e-
 
 def load_step(folder):
     t, vout = transient(folder, "load_step.raw", "vout")
-    settled = wave.settled_level(t, vout, 13e-6, 15e-6)
+    settled = wave.regulated_level(t, vout, 13e-6, 15e-6, VOUT_TARGET, REGULATED_PCT)
     first = settled - vout[(t >= 15e-6) & (t < 20e-6)].min()
 
     # each repeated step measured against the settled no-load level, not the
@@ -86,26 +98,30 @@ def load_step(folder):
             ("release_first_mv", releases[0] * 1e3)]
 
 
-# re-enable: each load runs in its own copy of the regulator, and EN falls for a short and
-# a long time; each case has its re-enable edge, the end of its window and the window in
-# which the output settled at that load before the load was released
+# re-enable: each load runs in its own copy of the regulator, and EN falls for 0.3, 1.5, 3,
+# 6 and 20 us; each case has its re-enable edge, the end of its window (the next release)
+# and the window in which the output settled at that load before the load was released
 REENABLE_LOADS = [("0ma", "vout0"), ("1ma", "vout1"), ("10ma", "vout10")]
-REENABLE_CASES = [("short", 14.3e-6, 29e-6, (9e-6, 11e-6)),
-                  ("long", 52e-6, 67e-6, (27e-6, 29e-6))]
+REENABLE_CASES = [("0u3", 11.3e-6, 18.3e-6, (6e-6, 8e-6)),
+                  ("1u5", 22.8e-6, 29.8e-6, (16.3e-6, 18.3e-6)),
+                  ("3u", 35.8e-6, 42.8e-6, (27.8e-6, 29.8e-6)),
+                  ("6u", 51.8e-6, 58.8e-6, (40.8e-6, 42.8e-6)),
+                  ("20u", 81.8e-6, 88.8e-6, (56.8e-6, 58.8e-6))]
 
 
 def reenable(folder):
     nodes = [node for _, node in REENABLE_LOADS]
     t, *outputs = transient(folder, "reenable.raw", *nodes)
-    peaks, settles = [], []
+    peaks, settles, edges = [], [], []
     for (load, _), vout in zip(REENABLE_LOADS, outputs):
         for case, edge, end, settled in REENABLE_CASES:
-            level = wave.settled_level(t, vout, *settled)
+            level = wave.regulated_level(t, vout, *settled, VOUT_TARGET, REGULATED_PCT)
             label = f"{case}_{load}"
             peaks.append((label, enable_peak_pct(t, vout, edge, end, level)))
             settle = wave.settling_time(t, vout, edge, tol_pct=2.0, final=level, end=end)
             settles.append((label, settle * 1e6))
-    return worst_and_cases(peaks, settles)
+            edges.append((f"vout_at_{label}_v", float(np.interp(edge, t, vout))))
+    return worst_and_cases(peaks, settles) + edges
 
 
 def worst_and_cases(peaks, settles):
@@ -132,7 +148,7 @@ def supply_ramp(folder):
     peaks, settles = [], []
     end = RAMP_SETTLED[1]
     for (label, _, ramp_end), vout in zip(RAMP_CASES, outputs):
-        level = wave.settled_level(t, vout, *RAMP_SETTLED)
+        level = wave.regulated_level(t, vout, *RAMP_SETTLED, VOUT_TARGET, REGULATED_PCT)
         peaks.append((label, enable_peak_pct(t, vout, RAMP_START, end, level)))
         settle = wave.settling_time(t, vout, ramp_end, tol_pct=2.0, final=level, end=end)
         settles.append((label, settle * 1e6))
@@ -141,7 +157,7 @@ def supply_ramp(folder):
 
 def dropout(folder):
     t, vout, vin = transient(folder, "dropout.raw", "vout", "vin")
-    regulated = wave.window_mean(t, vout, 12e-6, 15e-6)
+    regulated = wave.regulated_level(t, vout, 12e-6, 15e-6, VOUT_TARGET, REGULATED_PCT)
     sweep = t >= 15e-6
     threshold = regulated * 0.98
     vin_at = _dropout_vin(t[sweep], vin[sweep], vout[sweep], threshold)
@@ -181,6 +197,7 @@ CLAMP_LEAST_SHARE = 0.5
 def clamp_stability(folder):
     t, vg, vout, clamp, step = transient(folder, "clamp_stability.raw",
                                          "xdut.vg", "vout", "iclamp", "istep")
+    vout_held = wave.regulated_level(t, vout, *CLAMP_HELD, VOUT_TARGET, REGULATED_PCT)
     held = wave.window_mean(t, clamp, *CLAMP_HELD)
     if held < CLAMP_LEAST:
         raise wave.MeasureError(f"the clamp sinks {held:.3g} A before the steps, so it is "
@@ -214,7 +231,7 @@ def clamp_stability(folder):
                ("settle_ns", wave.worst_case(settles)[0]),
                ("clamp_ua", held * 1e6), ("clamp_share_pct", share * 100),
                ("clamp_gm_us", (clamp_up - held) / vg_rise * 1e6),
-               ("vout_v", wave.window_mean(t, vout, *CLAMP_HELD))]
+               ("vout_v", vout_held)]
     figures += [(f"ring_{label}_pct", value) for label, value in ratios]
     figures += [(f"settle_{label}_ns", value) for label, value in settles]
     return figures

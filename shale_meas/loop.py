@@ -56,6 +56,24 @@ def _check_response(f, T):
     return f, T
 
 
+# A return ratio that is positive and real at DC lags by 0 to 90 degrees at the first
+# frequency of a sweep that starts above its dominant pole (the loop bench starts at 1 kHz
+# and reads -76 to -90 degrees there). A regenerative loop sits 180 degrees away, at 90
+# to 180 degrees or near -180. Half the gap between the two is allowed on either side.
+LOW_FREQUENCY_LAG_DEG = 90
+LOW_FREQUENCY_TOLERANCE_DEG = 45
+
+
+def check_negative_feedback(f, T):
+    """Fails unless T is positive and real at low frequency, judged at the first frequency."""
+    f, T = _check_response(f, T)
+    phase = np.degrees(np.angle(T[0]))
+    if not -LOW_FREQUENCY_LAG_DEG - LOW_FREQUENCY_TOLERANCE_DEG < phase < LOW_FREQUENCY_TOLERANCE_DEG:
+        raise MeasureError(f"T has a phase of {phase:.1f} degrees at {f[0]:g} Hz, so the loop "
+                           f"is not negative feedback (T is not positive and real at low "
+                           f"frequency)")
+
+
 def phase_deg(T):
     """Phase of T in degrees, unwrapped from the lowest frequency, starting in (-180, 180]."""
     return np.degrees(np.unwrap(np.angle(T)))
@@ -69,6 +87,7 @@ def unity_crossings(f, T):
     has 60 degrees.
     """
     f, T = _check_response(f, T)
+    check_negative_feedback(f, T)
     log_f = np.log10(f)
     log_mag = np.log10(np.abs(T))
     phase = phase_deg(T)
@@ -98,6 +117,7 @@ def gain_margin(f, T):
     since the margin is then not known from this record.
     """
     f, T = _check_response(f, T)
+    check_negative_feedback(f, T)
     log_f = np.log10(f)
     log_mag = np.log10(np.abs(T))
     phase = phase_deg(T)

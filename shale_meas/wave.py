@@ -66,6 +66,22 @@ def settled_level(t, v, start, end, tol_pct=0.2):
     return level
 
 
+def regulated_level(t, v, start, end, target, tol_pct):
+    """The settled level of v over [start, end], which must lie within tol_pct percent of target.
+
+    Figures measured against the level that an output ends at say nothing when the output
+    never came up, so an output stuck low (or high) fails here.
+    """
+    if target == 0:
+        raise MeasureError("target must be non-zero")
+    level = settled_level(t, v, start, end)
+    error = abs(level - target) / abs(target) * 100
+    if error > tol_pct:
+        raise MeasureError(f"settled at {level:.4g} from {start:g} to {end:g} s, {error:.3g}% "
+                           f"from {target:g} (at most {tol_pct:g}%)")
+    return level
+
+
 def peak_above(t, v, start, end, level):
     """Largest rise of v above level from start to end, in the units of v; zero if none."""
     t, v = _check_record(t, v)

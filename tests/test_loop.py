@@ -100,3 +100,39 @@ def test_probe_on_a_loaded_circuit():
     run2 = np.array([solve(sk, 0, 1) for sk in s])
     T = tian_loop_gain(run1[:, 0], run1[:, 1], run2[:, 0], run2[:, 1])
     assert np.allclose(T, expected, rtol=1e-9)
+
+
+def above_pole_answer():
+    # |T| = 1 where 1e10 = (1 + u / 10^2)(1 + u / 1e7^2), with u = f^2
+    a, b = 1 / 10 ** 2, 1 / 1e7 ** 2
+    u = (-(a + b) + math.sqrt((a + b) ** 2 + 4 * a * b * (1e10 - 1))) / (2 * a * b)
+    f = math.sqrt(u)
+    return 180 - math.degrees(math.atan(f / 10) + math.atan(f / 1e7)), f
+
+
+def test_sweep_starting_above_the_dominant_pole(cases):
+    f, T = loop_gain(cases, "loop_above_pole.raw")
+    expected_margin, expected_crossing = above_pole_answer()
+    margin, crossing = phase_margin(f, T)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+
+
+@pytest.mark.parametrize("file", ["loop_two_pole_flipped.raw", "loop_above_pole_flipped.raw"])
+def test_regenerative_loop_fails(cases, file):
+    f, T = loop_gain(cases, file)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        phase_margin(f, T)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        gain_margin(f, T)
+
+
+@pytest.mark.parametrize("phase, fails", [(-134, False), (-136, True), (44, False), (46, True)])
+def test_low_frequency_phase_limits(phase, fails):
+    f = np.logspace(3, 9, 61)
+    T = 100 * np.exp(1j * np.radians(phase)) / (1 + 1j * f / 1e6)
+    if fails:
+        with pytest.raises(MeasureError, match="not negative feedback"):
+            phase_margin(f, T)
+    else:
+        phase_margin(f, T)

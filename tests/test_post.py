@@ -67,6 +67,15 @@ def test_release_takes_the_worst_release_in_either_order(tmp_path, first, later,
     assert figures["undershoot_mv"] == pytest.approx(30, abs=1)
 
 
+def test_load_step_fails_with_an_output_stuck_low(tmp_path):
+    t = np.linspace(0, 51e-6, 51001)
+    data = make_cases.raw_plot("Transient Analysis", {"time": t, "v(vout)": np.full_like(t, 1e-4)},
+                               binary=True)
+    (tmp_path / "load_step.raw").write_bytes(data)
+    with pytest.raises(post.wave.MeasureError, match="from 1.8"):
+        post.load_step(str(tmp_path))
+
+
 def test_load_step_fails_on_a_drifting_settled_level(tmp_path):
     t = np.linspace(0, 51e-6, 51001)
     v = 1.8 + np.interp(t, [0, 13e-6, 15e-6, 51e-6], [0, 0, 0.02, 0.02])
@@ -92,18 +101,31 @@ def bump_settle_us(height, band=0.036, rise=0.5, fall=1.0):
     return rise + fall * (1 - band / height) if height > band else 0.0
 
 
-# re-enable: peaks after the short and the long EN low, by load
-REENABLE_PEAKS = {"vout0": (0.9, 0.144), "vout1": (0.018, 0.054), "vout10": (0.072, 0.0504)}
+# re-enable: peaks after EN low for 0.3, 1.5, 3, 6 and 20 us, by load
+REENABLE_PEAKS = {"vout0": (0.9, 0.144, 0.02, 0.03, 0.04),
+                  "vout1": (0.018, 0.054, 0.3, 0.01, 0.02),
+                  "vout10": (0.072, 0.0504, 0.01, 0.2, 0.005)}
+REENABLE_LOW = [0.3e-6, 1.5e-6, 3e-6, 6e-6, 20e-6]
 
 
-def write_reenable(folder, peaks, drop=()):
-    t = np.linspace(0, 68e-6, 13601)
+def reenable_edge_level(load_index, low):
+    """The output at a re-enable edge, falling 0.15 V/us while EN is low, 0.34 V at least."""
+    return max(1.8 - 0.15e6 * low, 0.34) + 0.01 * load_index
+
+
+def write_reenable(folder, peaks, drop=(), level=1.8):
+    t = np.linspace(0, 89e-6, 17801)
     nodes = {}
-    for node, (short, long) in peaks.items():
+    for load_index, (node, heights) in enumerate(peaks.items()):
         if node in drop:
             continue
-        low = np.interp(t, [32e-6, 32.1e-6, 51.9e-6, 52e-6], [0, -1.4, -1.4, 0], left=0, right=0)
-        nodes[node] = 1.8 + low + bump(t, 14.3e-6, short) + bump(t, 52e-6, long)
+        v = np.full_like(t, level)
+        for (_, edge, _, _), low, height in zip(post.REENABLE_CASES, REENABLE_LOW, heights):
+            at_edge = reenable_edge_level(load_index, low) - 1.8 + level
+            v += np.interp(t, [edge - low, edge, edge + 1e-9], [0, at_edge - level, 0],
+                           left=0, right=0)
+            v += bump(t, edge, height)
+        nodes[node] = v
     write_transient(folder, "reenable.raw", t, nodes)
 
 
@@ -116,12 +138,23 @@ def test_reenable_takes_the_worst_case_in_either_order(tmp_path, swap):
     figures = dict(post.reenable(str(tmp_path)))
     assert figures["peak_pct"] == pytest.approx(50, abs=0.01)
     assert figures["settle_us"] == pytest.approx(bump_settle_us(0.9), abs=0.01)
-    for load, node in post.REENABLE_LOADS:
-        for index, case in enumerate(["short", "long"]):
+    for load_index, (load, node) in enumerate(post.REENABLE_LOADS):
+        for index, (case, *_) in enumerate(post.REENABLE_CASES):
             height = peaks[node][index]
-            assert figures[f"peak_{case}_{load}_pct"] == pytest.approx(height / 1.8 * 100, abs=0.01)
-            assert figures[f"settle_{case}_{load}_us"] == pytest.approx(
-                bump_settle_us(height), abs=0.01)
+            label = f"{case}_{load}"
+            assert figures[f"peak_{label}_pct"] == pytest.approx(height / 1.8 * 100, abs=0.01)
+            assert figures[f"settle_{label}_us"] == pytest.approx(bump_settle_us(height), abs=0.01)
+            assert figures[f"vout_at_{label}_v"] == pytest.approx(
+                reenable_edge_level(load_index, REENABLE_LOW[index]), abs=1e-3)
+
+
+def test_reenable_worst_case_in_a_middle_case(tmp_path):
+    peaks = {"vout0": (0.02,) * 5, "vout1": (0.02, 0.02, 0.02, 0.27, 0.02),
+             "vout10": (0.02, 0.18, 0.02, 0.02, 0.02)}
+    write_reenable(tmp_path, peaks)
+    figures = dict(post.reenable(str(tmp_path)))
+    assert figures["peak_pct"] == pytest.approx(15, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(bump_settle_us(0.27), abs=0.01)
 
 
 def test_reenable_fails_without_a_case(tmp_path):
@@ -131,12 +164,17 @@ def test_reenable_fails_without_a_case(tmp_path):
 
 
 def test_reenable_fails_when_never_back(tmp_path):
-    write_reenable(tmp_path, REENABLE_PEAKS)
-    t = np.linspace(0, 68e-6, 13601)
-    stuck = 1.8 + np.interp(t, [52e-6, 53e-6], [0, 0.3], left=0)
+    t = np.linspace(0, 89e-6, 17801)
+    stuck = 1.8 + np.interp(t, [81.8e-6, 82.8e-6], [0, 0.3], left=0)
     nodes = {"vout0": stuck, "vout1": np.full_like(t, 1.8), "vout10": np.full_like(t, 1.8)}
     write_transient(tmp_path, "reenable.raw", t, nodes)
     with pytest.raises(post.wave.MeasureError, match="still outside the band"):
+        post.reenable(str(tmp_path))
+
+
+def test_reenable_fails_with_an_output_stuck_low(tmp_path):
+    write_reenable(tmp_path, REENABLE_PEAKS, level=0.00011)
+    with pytest.raises(post.wave.MeasureError, match="from 1.8"):
         post.reenable(str(tmp_path))
 
 
@@ -177,6 +215,15 @@ def test_supply_ramp_takes_the_worst_case_in_either_order(tmp_path, swap):
             bump_settle_us(peaks[node]), abs=0.01)
 
 
+def test_supply_ramp_fails_with_an_output_stuck_low(tmp_path):
+    t = np.linspace(0, 25.5e-6, 5101)
+    nodes = {node: np.interp(t, [1e-6, ramp_end], [0, 1.8]) for _, node, ramp_end in post.RAMP_CASES}
+    nodes["vout_slow10"] = np.full_like(t, 0.00011)
+    write_transient(tmp_path, "supply_ramp.raw", t, nodes)
+    with pytest.raises(post.wave.MeasureError, match="from 1.8"):
+        post.supply_ramp(str(tmp_path))
+
+
 def test_supply_ramp_fails_when_still_discharging(tmp_path):
     t = np.linspace(0, 25.5e-6, 5101)
     nodes = {node: np.interp(t, [1e-6, ramp_end], [0, 1.8]) for _, node, ramp_end in post.RAMP_CASES}
@@ -187,12 +234,12 @@ def test_supply_ramp_fails_when_still_discharging(tmp_path):
 
 
 # duty cycle: enable at 1 us, 10 to 1 mA release at 21 us, re-enable from 0.9 V at 59 us
-def write_duty_cycle(folder, first, again, release):
+def write_duty_cycle(folder, first, again, release, half=0.9, scale=1.0):
     t = np.linspace(0, 69e-6, 13801)
-    v = np.interp(t, [0, 1e-6, 1.5e-6, 51e-6, 51.5e-6, 59e-6, 59.5e-6],
-                  [0, 0, 1.8, 1.8, 0.9, 0.9, 1.8])
-    v += bump(t, 1.5e-6, first) + bump(t, 21.1e-6, release, rise=0.2e-6) + bump(t, 59.5e-6, again)
-    write_transient(folder, "duty_cycle.raw", t, {"vout": v})
+    v = np.interp(t, [0, 1e-6, 1.5e-6, 51e-6, 51.5e-6, 59e-6, 59.5e-6, 61e-6, 61.5e-6],
+                  [0, 0, 1.8, 1.8, half, half, 1.8 - half / 2, 1.8 - half / 2, 1.8])
+    v += bump(t, 1.5e-6, first) + bump(t, 21.1e-6, release, rise=0.2e-6) + bump(t, 61.5e-6, again)
+    write_transient(folder, "duty_cycle.raw", t, {"vout": v * scale})
 
 
 @pytest.mark.parametrize("first, again", [(0.09, 0.036), (0.036, 0.09)])
@@ -204,6 +251,23 @@ def test_duty_cycle_peaks_in_either_order(tmp_path, first, again):
     assert figures["reenable_peak_pct"] == pytest.approx(again / 1.8 * 100, abs=0.01)
     assert figures["release_peak_mv"] == pytest.approx(130, abs=0.5)
     assert figures["vout_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["vout_at_reenable_v"] == pytest.approx(0.9, abs=1e-6)
+    # the output passes 1.764 V at 61.46 us on its way up, then the bump may leave the band
+    settle = 2.5 + bump_settle_us(again) if again > 0.036 else 2.46
+    assert figures["reenable_settle_us"] == pytest.approx(settle, abs=0.01)
+
+
+@pytest.mark.parametrize("half", [0.05, 1.75])
+def test_duty_cycle_fails_unless_the_reenable_meets_a_part_charge(tmp_path, half):
+    write_duty_cycle(tmp_path, 0.036, 0.036, release=0.13, half=half)
+    with pytest.raises(post.wave.MeasureError, match="re-enable edge"):
+        post.duty_cycle(str(tmp_path))
+
+
+def test_duty_cycle_fails_with_an_output_stuck_low(tmp_path):
+    write_duty_cycle(tmp_path, 0.036, 0.036, release=0.13, scale=0.00011 / 1.8)
+    with pytest.raises(post.wave.MeasureError, match="from 1.8"):
+        post.duty_cycle(str(tmp_path))
 
 
 def test_duty_cycle_release_dip_is_no_peak(tmp_path):
@@ -263,7 +327,65 @@ def test_clamp_stability_fails_when_another_loop_takes_the_step(tmp_path):
         post.clamp_stability(str(tmp_path))
 
 
+@pytest.mark.parametrize("vout", [0.00011, 1.8 * 1.021, 3.0])
+def test_clamp_stability_fails_with_the_output_out_of_regulation(tmp_path, vout):
+    write_clamp(tmp_path, vout=vout)
+    with pytest.raises(post.wave.MeasureError, match="from 1.8"):
+        post.clamp_stability(str(tmp_path))
+
+
 def test_clamp_stability_fails_when_still_ringing(tmp_path):
     write_clamp(tmp_path, zeta_down=0.01)
     with pytest.raises(post.wave.MeasureError, match="still outside the band"):
         post.clamp_stability(str(tmp_path))
+
+
+# start-up: EN at 2 us, VOUT rises from 2.1 us with tau 0.3 us and may have a bump at 6 us,
+# REF sags 10 mV after EN
+def write_startup(folder, overshoot=0.0, scale=1.0):
+    t = np.linspace(0, 12e-6, 6001)
+    vout = np.where(t > 2.1e-6, 1.8 * (1 - np.exp(-(t - 2.1e-6) / 0.3e-6)), 0.0)
+    vout += bump(t, 6e-6, overshoot)
+    ref = 0.9 - np.interp(t, [2e-6, 2.2e-6, 2.6e-6], [0, 0.01, 0], left=0, right=0)
+    write_transient(folder, "startup.raw", t, {"vout": vout * scale, "ref": ref})
+
+
+@pytest.mark.parametrize("overshoot, settle_us", [
+    (0.0, 0.1 + 0.3 * np.log(50)),
+    (0.054, 4.0 + bump_settle_us(0.054)),
+])
+def test_startup_figures(tmp_path, overshoot, settle_us):
+    write_startup(tmp_path, overshoot)
+    figures = dict(post.startup(str(tmp_path)))
+    assert figures["settle_us"] == pytest.approx(settle_us, abs=0.005)
+    assert figures["overshoot_pct"] == pytest.approx(overshoot / 1.8 * 100, abs=0.01)
+    assert figures["vout_final_v"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["ref_sag_mv"] == pytest.approx(10, abs=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.00011 / 1.8, 0.97, 1.03])
+def test_startup_fails_away_from_1v8(tmp_path, scale):
+    write_startup(tmp_path, scale=scale)
+    with pytest.raises(post.wave.MeasureError, match="from 1.8"):
+        post.startup(str(tmp_path))
+
+
+def test_startup_stuck_low_prints_nothing(tmp_path, capsys, monkeypatch):
+    write_startup(tmp_path, scale=0.00011 / 1.8)
+    monkeypatch.setattr("sys.argv", ["post.py", "startup", "--dir", str(tmp_path)])
+    assert post.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+# dropout: VIN from 2.6 V down 10 mV/us from 15 us, VOUT 1.8 V until VIN - 0.15 V
+def test_dropout_figures_and_a_dead_output(tmp_path):
+    t = np.linspace(0, 115e-6, 11501)
+    vin = np.interp(t, [0, 15e-6, 115e-6], [2.6, 2.6, 1.6])
+    write_transient(tmp_path, "dropout.raw", t, {"vout": np.minimum(1.8, vin - 0.15), "vin": vin})
+    figures = dict(post.dropout(str(tmp_path)))
+    assert figures["vin_at_dropout_v"] == pytest.approx(1.764 + 0.15, abs=1e-4)
+    assert figures["dropout_mv"] == pytest.approx(150, abs=0.1)
+
+    write_transient(tmp_path, "dropout.raw", t, {"vout": np.full_like(t, 1e-4), "vin": vin})
+    with pytest.raises(post.wave.MeasureError, match="from 1.8"):
+        post.dropout(str(tmp_path))

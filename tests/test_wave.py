@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from shale_meas.raw import read_raw
-from shale_meas.wave import (MeasureError, crossing_below, overshoot_pct, peak_above, ringing,
-                             settled_level, settling_time, undershoot, worst_case,
-                             worst_window_error)
+from shale_meas.wave import (MeasureError, crossing_below, overshoot_pct, peak_above,
+                             regulated_level, ringing, settled_level, settling_time, undershoot,
+                             worst_case, worst_window_error)
 
 import make_cases  # on the path through conftest
 
@@ -181,3 +181,23 @@ def test_ringing_fails_without_a_deviation(cases):
         ringing(t, v, 0.1e-6, 0.9e-6, 1.8)
     with pytest.raises(MeasureError, match="outside the record"):
         ringing(t, v, 1e-6, 6e-6, 1.8)
+
+
+@pytest.mark.parametrize("level, passes", [(1.8 * 1.019, True), (1.8 * 0.981, True),
+                                           (1.8 * 1.021, False), (1.8 * 0.979, False),
+                                           (0.00011, False), (0.9, False)])
+def test_regulated_level_within_its_band(level, passes):
+    t = np.linspace(0, 10e-6, 101)
+    v = np.full_like(t, level)
+    if passes:
+        assert regulated_level(t, v, 8e-6, 10e-6, 1.8, 2.0) == pytest.approx(level)
+    else:
+        with pytest.raises(MeasureError, match="from 1.8"):
+            regulated_level(t, v, 8e-6, 10e-6, 1.8, 2.0)
+
+
+def test_regulated_level_still_checks_the_drift():
+    t = np.linspace(0, 10e-6, 101)
+    v = np.interp(t, [0, 8e-6, 10e-6], [1.8, 1.8, 1.82])
+    with pytest.raises(MeasureError, match="still moving"):
+        regulated_level(t, v, 8e-6, 10e-6, 1.8, 2.0)

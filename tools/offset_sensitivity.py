@@ -121,6 +121,76 @@ def start_up_file(run):
     raise SystemExit(f"no spice/.spiceinit above {run}")
 
 
+LEVELS = ("null_none", "null_full")
+
+
+def read_rows(text, count):
+    """The null of each level from the tool's log, for rows 0 to count - 1."""
+    errors = {}
+    for line in text.splitlines():
+        found = re.match(r"^row (\d+) (\S+) (\S+)$", line.strip())
+        if found:
+            try:
+                errors[int(found[1])] = (float(found[2]), float(found[3]))
+            except ValueError:
+                raise SystemExit(f"unreadable row: {line.strip()}")
+    missing = [index for index in range(count) if index not in errors]
+    if missing:
+        raise SystemExit(f"{len(missing)} of {count} runs gave no null, first row {missing[0]}")
+    return errors
+
+
+def shares(rows, errors, step, pelgrom):
+    """Each device's slope and share of the offset sigma at both Z levels, largest first.
+
+    rows[0] is the nominal run; every other row is (device, model, W, L) with its gate
+    stepped by -step. The share is |slope| times the kit's threshold sigma for that size.
+    """
+    nominal = errors[0]
+    table = []
+    for index, (device, model, width, length) in enumerate(rows[1:], start=1):
+        sigma_vth = pelgrom[model] / math.sqrt(width * length)
+        slopes = [(errors[index][level] - nominal[level]) / step for level in range(len(LEVELS))]
+        table.append((max(abs(slope) for slope in slopes) * sigma_vth, device, model, width,
+                      length, slopes, [abs(slope) * sigma_vth for slope in slopes], sigma_vth))
+    table.sort(key=lambda row: -row[0])
+    return table
+
+
+def groups(table):
+    """Root sum of squares of the shares by array (xmsz1 to xmsz11, xmf1a and xmf1b), per level."""
+    names = {row[1] for row in table}
+    sums = {}
+    for row in table:
+        device = row[1]
+        group = re.sub(r"\d+$", "", device)
+        if device[-1] in "ab" and device[:-1] + "ba"[device[-1] == "b"] in names:
+            group = device[:-1]
+        squares = sums.setdefault(group, [0.0] * len(LEVELS))
+        for level, share in enumerate(row[6]):
+            squares[level] += share ** 2
+    return {group: [math.sqrt(square) for square in squares] for group, squares in sums.items()}
+
+
+def report(table, nominal, step):
+    lines = [f"nominal null {nominal[0] * 1e3:.4f} mV with Z at the no-load gate level, "
+             f"{nominal[1] * 1e3:.4f} mV at the full-load level, step {step * 1e3:g} mV",
+             f"{'device':34} {'model':16} {'W':>6} {'L':>5} {'sigVth_mV':>9} "
+             f"{'slope_none':>10} {'slope_full':>10} {'none_mV':>8} {'full_mV':>8}"]
+    for _, device, model, width, length, slopes, device_shares, sigma_vth in table:
+        lines.append(f"{device:34} {model.split('__')[1]:16} {width:6g} {length:5g} "
+                     f"{sigma_vth * 1e3:9.3f} {slopes[0]:10.4f} {slopes[1]:10.4f} "
+                     f"{device_shares[0] * 1e3:8.3f} {device_shares[1] * 1e3:8.3f}")
+    totals = [math.sqrt(sum(row[6][level] ** 2 for row in table)) for level in range(len(LEVELS))]
+    lines.append(f"root sum of squares {totals[0] * 1e3:.3f} mV (no load), "
+                 f"{totals[1] * 1e3:.3f} mV (full load)")
+    lines.append("groups, root sum of squares in mV (no load, full load):")
+    for group, values in sorted(groups(table).items(), key=lambda item: -max(item[1])):
+        if max(values) > 0.05e-3:
+            lines.append(f"  {group:32} {values[0] * 1e3:.3f} {values[1] * 1e3:.3f}")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", type=Path, help="run.sp of a nominal schematic run of core_offset")
@@ -142,7 +212,7 @@ def main():
             if source:
                 control.append(f"alter {source} dc={-args.step}")
             control += analysis
-            control.append(f'echo "row {len(rows)} $&null_error"')
+            control.append(f'echo "row {len(rows)} $&{LEVELS[0]} $&{LEVELS[1]}"')
             if source:
                 control.append(f"alter {source} dc=0")
             control.append("destroy all")
@@ -158,41 +228,8 @@ def main():
         subprocess.run(["ngspice", "-b", deck.name], cwd=args.out, env=environment, stdout=stream,
                        stderr=subprocess.STDOUT, check=True)
 
-    # slope and sigma share of every device
-    errors = {}
-    for line in log.read_text().splitlines():
-        found = re.match(r"^row (\d+) (\S+)$", line.strip())
-        if found:
-            errors[int(found[1])] = float(found[2])
-    if len(errors) != len(rows):
-        raise SystemExit(f"{len(rows) - len(errors)} runs gave no null_error, see {log}")
-    nominal = errors[0]
-    table, total = [], 0.0
-    for index, (device, model, width, length) in enumerate(rows[1:], start=1):
-        slope = (errors[index] - nominal) / args.step
-        sigma_vth = pelgrom[model] / math.sqrt(width * length)
-        share = abs(slope) * sigma_vth
-        total += share ** 2
-        table.append((share, device, model.split("__")[1], width, length, slope, sigma_vth))
-    table.sort(reverse=True)
-    lines = [f"nominal null_error {nominal * 1e3:.4f} mV, step {args.step * 1e3:g} mV",
-             f"{'device':34} {'model':16} {'W':>6} {'L':>5} {'slope':>8} {'sigVth_mV':>9} {'share_mV':>8}"]
-    for share, device, model, width, length, slope, sigma_vth in table:
-        lines.append(f"{device:34} {model:16} {width:6g} {length:5g} {slope:8.4f} {sigma_vth * 1e3:9.3f} {share * 1e3:8.3f}")
-    lines.append(f"root sum of squares {math.sqrt(total) * 1e3:.3f} mV")
-
-    # units of one array (xmsz1 to xmsz11, xmf1a and xmf1b) summed as one group
-    names = {device for _, device, *_ in table}
-    groups = {}
-    for share, device, *_ in table:
-        group = re.sub(r"\d+$", "", device)
-        if device[-1] in "ab" and device[:-1] + "ba"[device[-1] == "b"] in names:
-            group = device[:-1]
-        groups[group] = groups.get(group, 0.0) + share ** 2
-    lines.append("groups, root sum of squares in mV:")
-    for group, square in sorted(groups.items(), key=lambda item: -item[1]):
-        if square > (0.05e-3) ** 2:
-            lines.append(f"  {group:32} {math.sqrt(square) * 1e3:.3f}")
+    errors = read_rows(log.read_text(), len(rows))
+    lines = report(shares(rows, errors, args.step, pelgrom), errors[0], args.step)
     (args.out / "sensitivity.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

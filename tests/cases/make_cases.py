@@ -150,16 +150,17 @@ def ringing():
 
 
 # VG clamp bench
-# the layout of benches/clamp_stability.sp: VG at 2.4 V and 1 uA in the clamp before 50 us;
+# the layout of benches/clamp_stability.sp: VOUT held at vout, VG at 2.4 V and 1 uA in the
+# clamp before 50 us;
 # 0.2 uA into VG from 50 to 55 us lifts VG by 1 mV with zeta_up and the clamp takes share
 # of it, and VG comes back with zeta_down
-def clamp_stability(zeta_up=0.2, zeta_down=0.4, clamp=1e-6, share=0.95):
+def clamp_stability(zeta_up=0.2, zeta_down=0.4, clamp=1e-6, share=0.95, vout=1.82):
     t = np.concatenate((np.linspace(0, 49e-6, 4901)[:-1], np.linspace(49e-6, 60.5e-6, 11501)))
     up, _ = second_order(t, 50e-6, zeta_up)
     down, _ = second_order(t, 55e-6, zeta_down)
     response = up - down
     step = 0.2e-6 * np.interp(t, [50e-6, 50.001e-6, 55e-6, 55.001e-6], [0, 1, 1, 0])
-    return {"time": t, "v(vout)": np.full_like(t, 1.82), "v(xdut.vg)": 2.4 + 1e-3 * response,
+    return {"time": t, "v(vout)": np.full_like(t, vout), "v(xdut.vg)": 2.4 + 1e-3 * response,
             "i(iclamp)": clamp + share * 0.2e-6 * response, "i(istep)": step}
 
 
@@ -188,10 +189,10 @@ def single_pole():
     return tian_vectors(f, T)
 
 
-def two_pole():
+def two_pole(sign=1):
     f = frequency_grid()
     s = 2j * np.pi * f
-    T = 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
+    T = sign * 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
     return tian_vectors(f, T)
 
 
@@ -199,6 +200,15 @@ def three_pole():
     f = frequency_grid()
     s = 2j * np.pi * f
     T = 4 / (1 + s / (2 * np.pi * 1e6)) ** 3
+    return tian_vectors(f, T)
+
+
+# the sweep of the loop bench, 1 kHz to 1 GHz, starting far above a 10 Hz dominant pole
+# with a second pole at 10 MHz; sign = -1 gives the same loop regenerative
+def above_pole(sign=1):
+    f = np.logspace(3, 9, 241)
+    s = 2j * np.pi * f
+    T = sign * 1e5 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 10e6)))
     return tian_vectors(f, T)
 
 
@@ -228,6 +238,10 @@ def main(folder):
     write(folder, "loop_two_pole.raw", [("AC Analysis", two_pole())], binary=True)
     write(folder, "loop_two_pole_ascii.raw", [("AC Analysis", two_pole())], binary=False)
     write(folder, "loop_three_pole.raw", [("AC Analysis", three_pole())], binary=True)
+    write(folder, "loop_two_pole_flipped.raw", [("AC Analysis", two_pole(sign=-1))], binary=True)
+    write(folder, "loop_above_pole.raw", [("AC Analysis", above_pole())], binary=True)
+    write(folder, "loop_above_pole_flipped.raw", [("AC Analysis", above_pole(sign=-1))],
+          binary=True)
     write(folder, "loop_worst_first.raw", [("AC Analysis", two_crossings(40, 70))], binary=True)
     write(folder, "loop_worst_second.raw", [("AC Analysis", two_crossings(70, 40))], binary=True)
 

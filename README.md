@@ -136,13 +136,14 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | Command | What it does |
 |---|---|
 | `make test` | builds the gm/ID tables and the sizing report, runs pytest, then `signoff run` on each configuration in signoff/ |
-| `make run` | simulates the whole regulator through its duty cycle at the typical corner and prints its figures |
+| `make run` | draws the core if it is not drawn, then simulates the whole regulator through its duty cycle at the typical corner and prints its figures |
 | `make tables` | gm/ID and fT tables from the PDK models into build/tables/ |
 | `make sizing` | first-cut sizes from the tables beside the sizes the cells now draw, with the reason for each move |
 | `make plots` | the README plots from the last local `signoff run` |
-| `make layout` | draws the core into build/gds/ddcc_core.gds (needs Magic and `$PDK_ROOT`) |
+| `make layout` | draws the core into build/gds/ddcc_core.gds when the cells or the layout script are newer (needs Magic and `$PDK_ROOT`) |
 | `make layout-png` | the layout picture doc/ddcc_core_layout.png |
 | `make wire-caps` | extracts the core and prints the wiring capacitance of each net (`NETS="xbias_rsp xamp_o"` for some) |
+| `make offset-sensitivity` | each device's share of the core's tap offset sigma at the no-load and full-load gate levels, from one schematic run at `CORNER` (tt unless given), into build/offset_sensitivity/ |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 

@@ -128,7 +128,10 @@ by en_on, and every native gate is grounded when disabled.
 
 **Limit at 52 mA at ff_hot with VOUT at 0 V.** The IBLIM copies with L=2 gained 50% at
 low VOUT. They were lengthened to L=8, and the replica sinks went from 8 to 11 units so
-that ss_cold still reaches 20 mA.
+that ss_cold still reaches 20 mA. When the limiter copies were later cut to a quarter,
+the sink reference went from W=8 to W=2 and its diode from a whole sink to a fifth, and
+the array went to nine units (xsink0 to xsink8). At the same IBLIM they draw 9 x 5 / 4 =
+11.25 times the old reference current, about what the 11 units drew.
 
 ## Whole regulator
 
@@ -271,6 +274,13 @@ A kick current set by a resistor from PM (now in place) halved the PM excursion.
 inhibit that drains RSP with 0.4 of a PB unit brought the peak to 4.5%, but with it the
 core alone has no DC operating point that ngspice can find (x_loop fails at every corner),
 so it was taken out. The kick clamp further down fixed this case.
+
+**Bias start on a 1 us supply ramp at ss_cold.** Counted from the start of the ramp, the
+beta multiplier reaches 90% of its current 1.45 us after VIN starts to rise from 0 to
+2.1 V, against the 1 us row (0.46 us at tt, 0.39 us at ff_hot). VIN passes 1.38 V, where
+the bias arrives on the 100 us ramp, 0.66 us into the ramp, and the bias needs another
+0.8 us from there, against 0.64 us after an enable edge at 2.1 V. The bias_start bench
+keeps the schematic core parts, and the row stays in signoff/pending.
 
 **Supply ramp at ss_cold.** With EN tied to VIN on a 10 us ramp to 2.1 V, ready comes at
 about 1.7 V and the loop starts in dropout. Between 1.7 and 2.0 V the amplifier stacks
