@@ -15,6 +15,13 @@ set num_threads=1
 op
 let vout_dc = v(vout)
 echo "vout_dc_v = $&vout_dc"
+
+* An operating point with the regulator off rejects the supply well, so it must regulate.
+if abs(vout_dc - 1.8) > 0.036
+  echo "error: the output is at $&vout_dc V at the operating point, not within 2% of 1.8 V"
+  quit
+end
+
 ac dec 20 1k 100meg
 meas ac gain_100k find vdb(vout) at=100k
 let psrr = -gain_100k

@@ -43,7 +43,8 @@ xcase10 vin en_drive vout10 iset10 enable_case
 .control
 set num_threads=1
 save v(vout0) v(vout1) v(vout10)
-* A 20 ns step moves the start-up time by under 0.3% against 5 ns.
+* A 20 ns step halves the run time against 5 ns. At ss_cold it reads the worst peak
+* 0.02 points lower (1.88 against 1.90%) and the worst settling within 1 ns.
 tran 5n 89u 0 20n
 write reenable.raw v(vout0) v(vout1) v(vout10)
 .endc

@@ -86,6 +86,14 @@ if dc_gain_db < 0
   quit
 end
 
+* A regenerative loop starts near 180 degrees. The sweep starts below every pole, where
+* this loop reads within 0.01 degree of 0.
+let phase_low = phase_deg[0]
+if abs(phase_low) > 45
+  echo "error: loop gain is not positive and real at the lowest frequency ($&phase_low degrees)"
+  quit
+end
+
 let fc = -1
 meas ac fc when gain_db=0 fall=1
 if fc < 0
