@@ -58,7 +58,7 @@ def _check_response(f, T):
 
 # A return ratio that is positive and real at DC lags by 0 to 90 degrees at the first
 # frequency of a sweep that starts above its dominant pole (the loop bench starts at 1 kHz
-# and reads -76 to -90 degrees there). A regenerative loop sits 180 degrees away, at 90
+# and reads -6 to -90 degrees there). A regenerative loop sits 180 degrees away, at 90
 # to 180 degrees or near -180. Half the gap between the two is allowed on either side.
 LOW_FREQUENCY_LAG_DEG = 90
 LOW_FREQUENCY_TOLERANCE_DEG = 45
