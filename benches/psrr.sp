@@ -10,7 +10,8 @@ xref ref refsource
 xcl vout loadcap
 xdut vin vout 0 ref en ldo
 
-* run by benches/settled_op.py from nodesets of its own start-up
+* Run by benches/settled_op.py from nodesets of its own start-up. An op with the
+* regulator off rejects the supply well, so the op must be the regulating state.
 .control
 set num_threads=1
 alter @ven[pwl] = [ 0 1.8 1 1.8 ]
@@ -22,12 +23,6 @@ if abs(vout_dc - 1.8) > 0.036 or ready < 0.9
   quit 1
 end
 echo "vout_dc_v = $&vout_dc"
-
-* An operating point with the regulator off rejects the supply well, so it must regulate.
-if abs(vout_dc - 1.8) > 0.036
-  echo "error: the output is at $&vout_dc V at the operating point, not within 2% of 1.8 V"
-  quit
-end
 
 ac dec 20 1k 100meg
 meas ac gain_100k find vdb(vout) at=100k
