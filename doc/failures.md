@@ -283,10 +283,42 @@ so it was taken out. The kick clamp further down fixed this case.
 
 **Bias start on a 1 us supply ramp at ss_cold.** Counted from the start of the ramp, the
 beta multiplier reaches 90% of its current 1.45 us after VIN starts to rise from 0 to
-2.1 V, against the 1 us row (0.46 us at tt, 0.39 us at ff_hot). VIN passes 1.38 V, where
-the bias arrives on the 100 us ramp, 0.66 us into the ramp, and the bias needs another
-0.8 us from there, against 0.64 us after an enable edge at 2.1 V. The bias_start bench
-keeps the schematic core parts, and the row stays in signoff/pending.
+2.1 V, against the 1 us row (0.46 us at tt, 0.39 us at ff_hot, `signoff sim
+signoff/shale_rail.toml bias_start --corner CORNER`). The start itself is not late. The
+enable inverter holds ENA low until VIN passes about 1.1 V, 0.55 us into the ramp. ENA then
+couples S to 1.2 V, and xms1 pulls PM down to about 0.15 V with 1.6 to 2.3 uA while VIN is
+still rising. The xmp1 current passes 90% (0.30 uA) 0.70 us into the ramp, at VIN =
+1.47 V, and peaks at seven times its final value. NB reaches 0.95 V at 0.85 us, xms3
+drains S, and the current falls back from above.
+
+The figure is set by ready. When RDY rises, 1.23 us into the ramp, xfsnbs cuts the NB
+fast-start source xfsnbp, whose gate is PM. Its drain FNB runs up to VIN, the device drops
+into triode, and its gate charge lifts PM by 41 to 45 mV. The xmp1 current falls from 122%
+to 75% of its final value within 50 ns, and the multiplier's own loop needs another
+0.2 us to bring it back to 90%. The bench takes the last upward crossing, so the row reads
+1.45 us. The enable edge at 2.1 V shows the same dip (ready at 0.45 us, down to 81%, back
+at 0.64 us). In a copy of the deck with xfsnbs held on, the current falls monotonically
+after the kick, and the ramp reads 0.70 us and the enable edge under 0.05 us. At tt and ff_hot
+the dip stays above 90%, and their figures are the first crossing.
+
+Three changes to the multiplier alone were tried. The startup column is `signoff sim
+signoff/shale_rail.toml startup --corner ss_cold --at iload=0` on the extracted core and
+with `--schematic`.
+
+| Change | bias_start, ss_cold | startup_time, ss_cold, 0 mA, extracted / schematic | Outcome |
+|---|---|---|---|
+| none (as landed) | 1.45 us | 2.53 / 1.87 us | |
+| MIM capacitor from PM to VIN, 8, 12, 15 and 20 um square | 0.75, 0.80, 0.85, 0.93 us | 3.09 / 2.67 us at 8 um, 3.02 us at 12 um | the dip stays above 90%, but the kick moves PM more slowly and overshoots for longer, so ready comes on a bias up to twice its final current |
+| 2.5 um square MIM capacitor from FAST to PM against the charge of xfsnbp | 0.71 us | 3.12 / 2.57 us | FAST falls at once while FNB rises slowly, so PM is driven down first and the current reaches 2.5 times its final value at ready |
+| MIM capacitor from NG to GND, 20 and 35 um square, so that xmn1 holds its current through the dip | 1.32, 3.33 us | not run | the multiplier's own start slows more than its recovery speeds up |
+
+None was kept. Both changes that raise the bias current at ready slow the startup at
+ss_cold by 0.5 to 0.8 us. A static start-up leg would not help either. The current already
+passes 90% at the lowest VIN at which xmp1 can carry it with PM pulled to ground, and NB
+falls only 30 mV in the dip, too little for any leg gated by NB to see. The fix belongs to
+the fast-start release, which must take the NB boost away without swinging a drain under
+PM, for example by steering the xfsnbp current into a dummy load at NB level instead of
+cutting it. The row stays in signoff/pending.
 
 **Supply ramp at ss_cold.** With EN tied to VIN on a 10 us ramp to 2.1 V, ready comes at
 about 1.7 V and the loop starts in dropout. Between 1.7 and 2.0 V the amplifier stacks
