@@ -301,24 +301,31 @@ at 0.64 us). In a copy of the deck with xfsnbs held on, the current falls monoto
 after the kick, and the ramp reads 0.70 us and the enable edge under 0.05 us. At tt and ff_hot
 the dip stays above 90%, and their figures are the first crossing.
 
-Three changes to the multiplier alone were tried. The startup column is `signoff sim
-signoff/shale_rail.toml startup --corner ss_cold --at iload=0` on the extracted core and
-with `--schematic`.
+Three changes to the multiplier alone were tried, and one to the fast-start release as a
+check of the mechanism. The startup column is `signoff sim signoff/shale_rail.toml startup
+--corner ss_cold --at iload=0` on the extracted core and with `--schematic`.
 
 | Change | bias_start, ss_cold | startup_time, ss_cold, 0 mA, extracted / schematic | Outcome |
 |---|---|---|---|
 | none (as landed) | 1.45 us | 2.53 / 1.87 us | |
-| MIM capacitor from PM to VIN, 8, 12, 15 and 20 um square | 0.75, 0.80, 0.85, 0.93 us | 3.09 / 2.67 us at 8 um, 3.02 us at 12 um | the dip stays above 90%, but the kick moves PM more slowly and overshoots for longer, so ready comes on a bias up to twice its final current |
+| MIM capacitor from PM to VIN, 5, 6.5, 8, 12, 15 and 20 um square | 0.72, 0.74, 0.75, 0.80, 0.85, 0.93 us | 3.22, 3.15, 3.09, 3.02 us up to 12 um; 2.67 us on the schematic at 8 um | the kick moves PM more slowly, the current stands higher at ready and the dip no longer crosses 90%; from 12 um ready comes on a bias twice its final current |
 | 2.5 um square MIM capacitor from FAST to PM against the charge of xfsnbp | 0.71 us | 3.12 / 2.57 us | FAST falls at once while FNB rises slowly, so PM is driven down first and the current reaches 2.5 times its final value at ready |
 | MIM capacitor from NG to GND, 20 and 35 um square, so that xmn1 holds its current through the dip | 1.32, 3.33 us | not run | the multiplier's own start slows more than its recovery speeds up |
+| xfsnbp gate taken from PM through an NMOS switch on FAST and pulled to VIN when FAST falls (not landed, outside the multiplier) | 0.71 us (tt 0.47, ff_hot 0.39) | 3.17 / 1.83 us | the dip is gone at every corner and the edge case reads 0.03 us |
 
-None was kept. Both changes that raise the bias current at ready slow the startup at
-ss_cold by 0.5 to 0.8 us. A static start-up leg would not help either. The current already
-passes 90% at the lowest VIN at which xmp1 can carry it with PM pulled to ground, and NB
-falls only 30 mV in the dip, too little for any leg gated by NB to see. The fix belongs to
-the fast-start release, which must take the NB boost away without swinging a drain under
-PM, for example by steering the xfsnbp current into a dummy load at NB level instead of
-cutting it. The row stays in signoff/pending.
+None was kept, because every change that removes the dip moves the extracted startup at
+ss_cold with no load past 3 us. That row has little margin. After the output arrives it
+overshoots (1.856 V as landed), the output sink pulls it back, and it sags to 1.772 V, about
+8 mV inside the 2% band. With the dip removed the output arrives 0.1 us sooner and overshoots
+less (1.836 V with the gate switch), but it sags to 1.761 V, leaves the band, and settles
+only at 3.17 us. The sag follows the output sink and the loop, which the bias leg does not
+reach.
+
+A static start-up leg would not help the bias row either. The current already passes 90%
+at the lowest VIN at which xmp1 can carry it with PM pulled to ground, and NB falls only
+30 mV in the dip, too little for any leg gated by NB to see. The fix belongs to the
+fast-start release (the gate switch above is one way), together with more margin on the
+startup sag. The row stays in signoff/pending.
 
 **Supply ramp at ss_cold.** With EN tied to VIN on a 10 us ramp to 2.1 V, ready comes at
 about 1.7 V and the loop starts in dropout. Between 1.7 and 2.0 V the amplifier stacks
