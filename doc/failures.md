@@ -311,7 +311,7 @@ check of the mechanism. The startup column is `signoff sim signoff/shale_rail.to
 | MIM capacitor from PM to VIN, 5, 6.5, 8, 12, 15 and 20 um square | 0.72, 0.74, 0.75, 0.80, 0.85, 0.93 us | 3.22, 3.15, 3.09, 3.02 us up to 12 um; 2.67 us on the schematic at 8 um | the kick moves PM more slowly, the current stands higher at ready and the dip no longer crosses 90%; from 12 um ready comes on a bias twice its final current |
 | 2.5 um square MIM capacitor from FAST to PM against the charge of xfsnbp | 0.71 us | 3.12 / 2.57 us | FAST falls at once while FNB rises slowly, so PM is driven down first and the current reaches 2.5 times its final value at ready |
 | MIM capacitor from NG to GND, 20 and 35 um square, so that xmn1 holds its current through the dip | 1.32, 3.33 us | not run | the multiplier's own start slows more than its recovery speeds up |
-| xfsnbp gate taken from PM through an NMOS switch on FAST and pulled to VIN when FAST falls (not landed, outside the multiplier) | 0.71 us (tt 0.47, ff_hot 0.39) | 3.17 / 1.83 us | the dip is gone at every corner and the edge case reads 0.03 us |
+| xfsnbp gate taken from PM through an NMOS switch on FAST and pulled to VIN when FAST falls (not landed, outside the multiplier) | 0.71 us (tt 0.47, ff_hot 0.39) | 3.17 / 1.83 us | the dip is gone at every corner and the edge case reads 0.03 us, but supply_ramp at ff_hot reads 5.86% against 5.33% as landed |
 
 None was kept, because every change that removes the dip moves the extracted startup at
 ss_cold with no load past 3 us. That row has little margin. After the output arrives it
@@ -319,7 +319,11 @@ overshoots (1.856 V as landed), the output sink pulls it back, and it sags to 1.
 8 mV inside the 2% band. With the dip removed the output arrives 0.1 us sooner and overshoots
 less (1.836 V with the gate switch), but it sags to 1.761 V, leaves the band, and settles
 only at 3.17 us. The sag follows the output sink and the loop, which the bias leg does not
-reach.
+reach. The supply ramp at ff_hot points the same way. Both suggest that the low bias in
+the first 0.3 us after ready acts as a gentle release of the core, which these worst cases
+now lean on, so removing the dip needs a deliberate release in the ready and soft-start
+path at the same time. The supply_ramp figures are `signoff sim signoff/shale_rail.toml
+supply_ramp --corner ff_hot` on the extracted core.
 
 A static start-up leg would not help the bias row either. The current already passes 90%
 at the lowest VIN at which xmp1 can carry it with PM pulled to ground, and NB falls only
