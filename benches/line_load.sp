@@ -27,9 +27,13 @@ set num_threads=1
 save v(vout) v(vin)
 tran 10n 38u 0 50n
 
-* each window ends where its level is left, and is read over its last 0.4 us
+* Each level is read over the last 0.4 us before the next step. The error is the largest
+* deviation inside the windows, so a slow wander of a few mV (seen at ss_cold, 3.3 V, with
+* no load in one mismatch sample) counts in full; a window whose halves differ by more
+* than 1 mV is still settling and fails the run.
 compose ends values 9u 12.5u 16u 19.5u 23.5u 28u 38u
 let levels = vector(7)
+let deviations = vector(7)
 let k = 0
 while k < 7
   let stop = ends[k]
@@ -37,11 +41,14 @@ while k < 7
   let start = stop - 0.4u
   meas tran half_first_v avg v(vout) from=$&start to=$&middle
   meas tran half_second_v avg v(vout) from=$&middle to=$&stop
-  if abs(half_second_v - half_first_v) > 0.2m
+  meas tran window_max_v max v(vout) from=$&start to=$&stop
+  meas tran window_min_v min v(vout) from=$&start to=$&stop
+  if abs(half_second_v - half_first_v) > 1m
     echo "error: the output is still moving in the window ending at $&stop s"
     quit 1
   end
   let levels[k] = (half_first_v + half_second_v) / 2
+  let deviations[k] = max(abs(window_max_v - 1.8), abs(window_min_v - 1.8))
   let k = k + 1
 end
 
@@ -49,7 +56,7 @@ let load_reg = 1e3 * (levels[0] - levels[4]) / 10
 meas tran vin_before find v(vin) at=28u
 meas tran vin_after find v(vin) at=38u
 let line_reg = 1e3 * (levels[6] - levels[5]) / (vin_after - vin_before)
-let error_pct = 100 * vecmax(abs(levels - 1.8)) / 1.8
+let error_pct = 100 * vecmax(deviations) / 1.8
 let no_load = levels[0]
 let full_load = levels[4]
 echo "vout_no_load_v = $&no_load"

@@ -160,9 +160,14 @@ transient right after start-up, so the no-load start-up tail and the ramp's firs
 microsecond were read as accuracy. The bench then became a DC sweep of load and of
 supply. That sweep needed gmin stepping at almost every point (about 45 s a run, 140 of
 CI's 180 core-minutes over the mismatch run), so the bench is a transient again, read
-only in windows that have stopped moving: each level is the mean of the last 0.4 us
-before the next step, and its two halves must agree within 0.2 mV. The start-up gets
-8.8 us, because at ss_cold and 3.3 V its tail still moved 0.2 mV in 0.2 us at 5.8 us.
+only in windows that have stopped moving: each level is read over the last 0.4 us
+before the next step. The start-up gets 8.8 us, because at ss_cold and 3.3 V its tail
+still moved 0.2 mV in 0.2 us at 5.8 us. A first version required the two halves of each
+window to agree within 0.2 mV. In the sign-off dry run, sample 17 at ss_cold and 3.3 V
+failed that with no load, because its output wandered by about 2 mV between 6.5 and
+9 us (1.8186, 1.8164, 1.8185 V) with nothing stepping. The halves must now agree within
+1 mV, and the error is the largest deviation inside the windows, so such a wander
+counts in full (1.07% for that sample).
 A line step leaves a tail of about 1.5 us, so the supply moves once, to the other end
 of its range, and is held for 8 us.
 
