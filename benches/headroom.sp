@@ -156,7 +156,8 @@ while k < n
     let ok = 0
   end
   foreach branch tail_a tail_b fold_1 fold_2 casc_1 casc_2 push_ratio pull_ratio push_copy_ratio pull_copy_ratio xc_source xc_sink bias_core
-    if $branch[k] < 0.9*$branch[0]
+    let current = $branch
+    if current[k] < 0.9*current[0]
       let ok = 0
     end
   end

@@ -155,6 +155,30 @@ def supply_ramp(folder):
     return worst_and_cases(peaks, settles)
 
 
+# start-up mismatch: one regulator at the bench's load starts from an empty output at
+# 0.5 us, has its load released at 5.4 us and EN low from 8 to 8.3 us, and is re-enabled
+# with the load stepping on; each edge is judged against the level the output held before
+# the release, and the output must also be back at the end. The windows start under 4 us
+# after each edge, where a slow cold tail can still move the output by a few mV, so they
+# allow a drift of 0.5% between their halves rather than 0.2%.
+MISMATCH_EDGES = [("startup", 0.5e-6, 5.4e-6), ("reenable", 8.3e-6, 13e-6)]
+MISMATCH_SETTLED = [(4.4e-6, 5.4e-6), (12e-6, 13e-6)]
+MISMATCH_DRIFT_PCT = 0.5
+
+
+def startup_mismatch(folder):
+    t, vout = transient(folder, "startup_mismatch.raw", "vout")
+    levels = [wave.regulated_level(t, vout, *window, VOUT_TARGET, REGULATED_PCT,
+                                   drift_pct=MISMATCH_DRIFT_PCT)
+              for window in MISMATCH_SETTLED]
+    peaks, settles = [], []
+    for case, edge, end in MISMATCH_EDGES:
+        peaks.append((case, enable_peak_pct(t, vout, edge, end, levels[0])))
+        settle = wave.settling_time(t, vout, edge, tol_pct=2.0, final=levels[0], end=end)
+        settles.append((case, settle * 1e6))
+    return worst_and_cases(peaks, settles)
+
+
 def dropout(folder):
     t, vout, vin = transient(folder, "dropout.raw", "vout", "vin")
     regulated = wave.regulated_level(t, vout, 12e-6, 15e-6, VOUT_TARGET, REGULATED_PCT)
@@ -239,7 +263,8 @@ def clamp_stability(folder):
 
 BENCHES = {"startup": startup, "duty_cycle": duty_cycle, "load_step": load_step,
            "dropout": dropout, "loop": loop_margins, "reenable": reenable,
-           "supply_ramp": supply_ramp, "clamp_stability": clamp_stability}
+           "supply_ramp": supply_ramp, "clamp_stability": clamp_stability,
+           "startup_mismatch": startup_mismatch}
 
 
 def main():

@@ -66,15 +66,16 @@ def settled_level(t, v, start, end, tol_pct=0.2):
     return level
 
 
-def regulated_level(t, v, start, end, target, tol_pct):
+def regulated_level(t, v, start, end, target, tol_pct, drift_pct=0.2):
     """The settled level of v over [start, end], which must lie within tol_pct percent of target.
 
     Figures measured against the level that an output ends at say nothing when the output
-    never came up, so an output stuck low (or high) fails here.
+    never came up, so an output stuck low (or high) fails here. drift_pct is the settled
+    test of settled_level.
     """
     if target == 0:
         raise MeasureError("target must be non-zero")
-    level = settled_level(t, v, start, end)
+    level = settled_level(t, v, start, end, tol_pct=drift_pct)
     error = abs(level - target) / abs(target) * 100
     if error > tol_pct:
         raise MeasureError(f"settled at {level:.4g} from {start:g} to {end:g} s, {error:.3g}% "

@@ -41,9 +41,49 @@ more of XC onto NC. This pointed to the bias node, as above.
 
 **X-stage quiescent current follows VIN.** With the level shift of the translinear
 loop, I_LS = (VIN - Vsg - Vgs)/R, so the X-stage current at the lowest working supply is
-34% (tt) and 20% (ss_cold) of its 3.3 V value. The headroom bench watches the X stage
-through its translinear ratio (push/I_LS) and the Z copies through their copy ratio.
-This remains open (see signoff/pending).
+34% (tt) and 20% (ss_cold) of its 3.3 V value, and the input current at tt reads 53.2,
+59.7 and 61.8 uA at 2.1, 3.0 and 3.3 V on the schematic (60.62 uA at 3.3 V extracted).
+The headroom bench watches the X stage through its translinear ratio (push/I_LS). Any
+translinear loop copies the current of its own diodes, so the fix has to give A and B a
+constant I0 and leave only the resistors with I_R. Two versions were built on a side
+branch and neither is landed:
+
+- A native NMOS on a gate C, set by a one-transistor loop (a native copy of B against a PB
+  unit), in parallel with R_ref, and the same element between O and GN. The reference held
+  I0 within 7%, but in the level shift that NMOS has its source on GN, so at DC GN follows O
+  only by 1/(1 + gm R), about a tenth at 2.1 V. The ss_cold start-up took 3.04 us against
+  1.93 us on the schematic.
+- A and B carry I0 from a loop through xmnk, and the remainder I_X = I0 - I_R is drawn from
+  A and fed into B by copies of two long diodes (E, F), with the same copies on O and GN,
+  so R_ls carries I_R and O - GN = A - B. R_ref and R_ls went to 1300 um so that I_R stays
+  below I0 at 3.3 V at ss_cold. The extracted core read 57.8, 58.6 and 59.3 uA at 2.1, 3.0
+  and 3.3 V (`signoff sim signoff/shale_rail.toml quiescent --corner tt`) and 8.06 mV of
+  core offset, but the ss_cold start-up grew from 2.53 to 3.09 us with the divider alone
+  (2.34 to 2.88 us at 1 mA), because the longer R_ls and the copies on O slow the X stage's
+  turn-round, and the ff_hot undershoot grew from 161.69 to 162.32 mV, because the X stage
+  no longer gains the 3.3 V supply. Running the level shift at 1.5 times the reference
+  current on a shorter resistor recovered the start-up (2.42 and 2.85 us) but read
+  10.26 mV of core offset. On the extraction the K, E, F loop also settles 5 to 6 us after
+  EN at ss_cold, which the start-up mismatch rows see (below).
+
+**The sink copies read the push high.** The quarter push copy of the sink drive (xpsk,
+2.5 um wide) carries 0.32 of the push current, against 0.23 for the quarter pull copy,
+because narrow 5 V PMOS run at a higher density. Their difference eats the 0.2 uA band, so
+at ss_cold and 3.0 or 3.3 V the output sink draws 9 to 14 uA in regulation. A cascode on
+xpsk did not change the ratio. A narrower copy (2.25 um) turned the sink off at ss_cold but
+weakened it after a release and made the repeated load step at ff_hot worse, so this stays
+open.
+
+**The headroom bench never checked its branches.** In an ngspice control block
+`$branch[k]` indexes the list variable branch, not the vector that it names, so every
+`if $branch[k] < 0.9*$branch[0]` compared a whole vector with itself and passed. The check
+now copies the vector first. With the check working the bench reads -160 mV at ss_cold
+(lowest good supply 2.26 V, `signoff sim signoff/shale_rail.toml headroom --corner
+ss_cold`). The folding cascode currents (xmc1, xmc2) fall below 90% of their 3.3 V value
+first, because the PF feed xmfn (l = 2 um, drain near VIN - 1.3 V) and the NB line follow
+VIN. Nothing leaves saturation, so this is line sensitivity of the bias rather than
+headroom. An NC cascode on xmfn gave +80 mV but made PF wait for NC after enable, and the
+ss_cold start-up grew to 3.56 us with 11.8% overshoot.
 
 **Core offset sigma of 4.3 mV against 2.4 mV (core_offset).** The row read 9.75 mV at
 ff_hot on the extraction and 11.5 mV on the schematic. We stepped the threshold of one
@@ -493,3 +533,143 @@ rested on the draw. The next extractions showed it: raising NC alone to 24 and 2
 squares reordered the extracted devices and the same row read 16.6 mV and 9.13 mV. The
 sizing and the folding-source degeneration in the error-amplifier section above brought
 the RMS to 3.16 mV.
+
+## Start-up under mismatch
+
+**The start-up rows held at the nominal sample only.** The startup_mismatch bench runs
+three copies of the regulator (0, 1 and 10 mA) from an empty output, releases the load
+3 us before EN falls, holds EN low for 0.3 us and re-enables with the load stepping on.
+Because 1 and 10 mA empty 100 pF within tens of nanoseconds, both loaded re-enables are
+start-ups from a nearly empty output. On the landed core (extracted, c2ec451 cells), over
+seeds 1 to 30 at ss_cold, the worst sample peaks 13.1% (sample 22) and settles in 3.91 us
+(sample 21); 13 and 12 of the 30 samples miss the 5% and 3 us rows. At tt the worst
+sample peaks 8.57% (sample 22, the loaded re-enable at 1 mA; two samples over 5%) and
+settles in 2.56 us, and ff_hot holds (2.71%, 2.22 us). One run of the deck
+takes 42 to 47 s of ngspice time at ss_cold with mismatch, against 8 s for one copy: the
+three copies cost about 4.5 times one copy per iteration, and the edges, not the 20 ns
+ceiling, set the number of time points.
+
+The mechanism, read from the node waveforms of seeds 4, 6, 9 and 12 of the startup deck:
+at ready Y2S stands halfway between FB and REF, so pair A sees about 0.45 V and steers
+its whole tail to one side. Pair B can balance it only by steering its own tail fully the
+other way, so X is pulled well below REF and the X stage, not the soft-start, sets the
+ramp; the depth at which the balance is reached depends on how nearly the two tails
+(xmta, xmtb) and the pairs match, which makes the ramp and the late, abrupt catch a
+matter of mismatch. This reading comes from the waveforms and the DDCC's balance, not
+from a per-device sensitivity run. The ready delay (0.6 to 0.74 us at ss_cold) is set by
+the RSN integrator, which starts only when NC has risen and charges 50 fF plus its wiring
+with the NB-unit copy through xrdmd and xrdmc; in seeds 6 and 12 RSP was done about
+0.3 us earlier.
+
+**Attempts at a linear soft-start.** Each was run with a one-copy deck of the same
+timing as startup_mismatch (one load per run) at ss_cold, seeds 1 to 12 unless stated.
+
+| Attempt | Result |
+|---|---|
+| 1. Ideal elements, schematic core: Y2S follows FB until ready, then rises at a fixed 0.65 V/us and stops at REF; a matched feedforward current sinks Cc times the ramp rate from XC | 1.86 to 1.96 us, at most 0.46%, X within 0.17 V of REF (0.02 V once the ramp waits for the pass to conduct) |
+| 2. Transistors: a PB unit charges CSS (1 and 1.85 pF), gated by a PMOS on VG, feedforward of PB units into the XC sink reference GR, comparator and latch stop the ramp and tie Y2S to REF | ramp too slow at ss_cold (0.36 V/us) and 2 to 3 times too fast at tt: PB is still 2 to 3 times over its final current when ready comes, from its fast start; a PMOS on VG in series with the PB source starves it at ss_cold |
+| 3. As 2, ramp from three NB units through a PMOS mirror, a latched pass-on detector (1/60 of the pass against 0.1 uA) starts the ramp, 4:1 feedforward into GR, twice that until the pass conducts, comparator with 4 uA tail tripping about 35 mV early, 10 uA VG pull-down of the enable block removed; extracted core | 1 and 10 mA: 2.04 to 2.60 us, at most 1.8% (ss_cold, 12 seeds); 0 mA: up to 3.06 us and 3.2% at ss_cold, 3.6 to 4.3% at tt and 8.2 to 9.3% at ff_hot (4 seeds) |
+| 3b. As 3 without the extra feedforward before the pass conducts | 0 mA: 4.2 to 6.8% at ff_hot, up to 3.16 us at ss_cold (3 seeds) |
+
+The feedforward keeps X within about 0.1 V of REF through the ramp at 1 and 10 mA, and
+no loaded sample overshoots more than 1.8%; the settling still spreads by 0.56 us over the
+12 seeds, of which the ready delay (0.60 to 0.72 us) accounts for 0.12 us. Two things were not solved. With no load the pass must cut its
+current from the ramp's 0.2 to 0.4 mA to the divider's 15 uA when the ramp stops, which
+is a load release, and the X stage has no push to give: O is still 0.5 to 1 V above its
+rest when the ramp ends, because it was held at VIN while disabled and the folded node
+brings it down at about 0.5 V/us. The faster ramp of the NB units at ff_hot (twice ss_cold)
+makes this worse there. A feedforward larger than the need (5:1) does the same at every
+corner. Attempt 3 also reads a 2.5 to 4.3% peak on the 0.3 us re-enable at ff_hot with no
+load on the schematic (2.0 to 2.8% before), from the same slow O. The next step is an X
+stage that is at its operating point when ready comes (O not pulled to VIN while disabled,
+or O and GN in the ready condition), which touches the X-stage level shift that is being
+reworked separately, and a ramp end that tapers (an OTA follower with the ramp current as
+its tail) instead of a latched stop.
+
+**The bench on one copy.** Three copies in one deck cost 42 to 47 s of ngspice time a run.
+The startup_mismatch bench now simulates one regulator whose load is the bench parameter
+iload, and both rows run it at 0, 1 and 10 mA over 30 samples at every corner (270 runs).
+EN rises at 0.5 us, the load is released at 5.4 us, EN is low from 8 to 8.3 us and the
+load steps on again with EN. The record ends at 13 us with a 20 ns ceiling, and one run
+takes 6.8 s of ngspice analysis time at ss_cold with no load (attempt 3's core, `rusage`
+in a rerun of the signoff run deck, with another run on the same core). On the merged
+core of the end of this round the same deck reads 16.1 s of user time at ss_cold and
+17.3 s at tt (`/usr/bin/time`, about 6200 transient iterations against 5700 before), so
+270 runs take about 75 core-minutes, far over what CI can carry. The cost per iteration
+has doubled with the merged core's netlist, and that has to come down before the rows can
+run in CI. Both settled windows start less than 4 us after their edge, where a cold output
+can still drift by a few mV, so they allow 0.5% between their
+halves instead of 0.2%; the 2% rule on the settled level is unchanged.
+
+**Second round.** Each line below was run with `signoff sim signoff/shale_rail.toml
+startup_mismatch --corner C --samples N --at iload=L` on the extracted core unless the
+schematic is named. The worst sample over the named cases is given.
+
+| Attempt | Result | Mechanism |
+|---|---|---|
+| 1. Follower (degenerated native pair, 1.5 uA tail, 100 kOhm each side) driving Y2S, the Y2S side turned round through a second PMOS and NMOS mirror; feedforward 4 (I_REF - I_Y2S) into GR; DONE from the REF-side current against 0.55 of the tail | schematic, ff_hot, 0 mA, 30 samples: 16.3 to 22.6% | the second mirror starts from zero current and its 0.4 pF gate node lagged by about 0.4 us, so Y2S ran 0.14 V past REF; the current-mode DONE tripped at PON because the fast-start NB was 2.5 times over and the copies did not agree |
+| 2. Y2S side drains Y2S directly, DONE from a 2:1 comparator about 25 mV below REF, O and GN preset until ready by a copy of the level-shift reference at eight times its current, Y2S tied to REF by a w=4 l=1 switch at DONE | 3 units: ss_cold up to 3.16 us, every peak at most 2.86% (6 samples); 5 units: ss_cold 2.85 us, ff_hot 0 mA 5.43% on the charged re-enable | a preset from two diodes fed by NB and PB units stood 0.26 V off rest, because both lines are boosted until ready; the replica holds O and GN within 10 mV. The 5.43% came from 400 um2 of feedforward sink gates on NB, which slowed NB and PB after the fast start; GR then kept rising after ready and pulled VG 0.13 V below its level |
+| 3. As 2 with five units, feedforward sinks on NSS, a buffered copy of NB | ss_cold 0 mA 16.4% (sample 6, 12 samples) | ready came 0.8 us after a re-enable, the output had drooped 4%, and the extra feedforward before PON (another 4 I_tail, as in the first round) walked VG 0.2 V past its level before PON could stop it |
+| 4. As 3 without the extra feedforward; before PON the Y2S side drains VIN, so the feedforward already follows the gap between Y2S and REF; the REF-side copy drains to ground until PON, not to VIN, which stepped Y2S by some 40 mV | ss_cold up to 2.86 us, three samples of 12 left the latch at 0.3 to 0.8 V | the follower settled right at the comparator threshold in those samples; DONE now pulls CB down through a long native, so the latch snaps over |
+| 5. As 4 with seven units and the latch feedback | peaks at most 0.87% at every corner and load; ss_cold 2.74 to 2.88 us (sample 4), tt and ff_hot at most 2.11 us (12 samples) | at ss_cold the output fell up to 0.44 V behind the ramp, pair A saturated and the output caught up only after DONE; four times the ramp current in GR was the nominal need for Cc, but not enough there |
+| 6. As 5 with a feedforward of five, then four and a half | five: ss_cold 10 mA at most 2.71 us but 5.34% (sample 3, 12 samples); four and a half: at most 2.82 us and 2.00% | the surplus of five carried the output past in some samples; four and a half left only a sample with a late ready (0.85 us) near 2.8 us |
+| 7. Power-down and quiescent of 5 and 6 | power_down 301.8 uA at ff_hot, quiescent 87.9 uA at tt (schematic) | with the comparator's tail off, its natives let CB fall, so xdup fought the DONE reset, and the latch feedback drew 26 uA back through the idle comparator once done; CB is now held high until ready and the feedback gated, 0.058 uA and 59.6 uA |
+| 8. Merged with the X-stage bias rework; DONE feedback replaced by a follower offset (20 kOhm more on the Y2S side, so it settles about 35 mV above REF and crosses the threshold with slope); DONE pull-down raised from a fifth of an NB unit to one | before the pull-down change, ss_cold 10 mA 6.77% (a false DONE at ready) and ss_cold 0 mA wandering by 10 to 30 mV in most samples; the figures after the change are in the next paragraph | the ramp on Y2S coupled DONE up to 0.5 V through the gates of xsst and xssd while a fifth of an NB unit (tens of nA at ss_cold) held it, so the PMOS switches and the latch sat half-way |
+
+**After the merge with the X-stage bias rework.** The X stage now takes a constant I0
+from a loop (K, E and F) that starts from its power-down state at every enable. At
+ss_cold that loop settles 5 to 6 us after EN (the startup bench at ss_cold, 10 mA,
+nominal sample: E falls from 2.14 V at 4 us to 0.55 V at 7 us and F rises from 0 to
+1.13 V), and A, B, O and GN move with it, so the output still drifts by 10 to 21 mV
+across the settled windows that start 3.9 us after each edge. On the merged core, over
+30 samples (`signoff sim signoff/shale_rail.toml startup_mismatch --corner ss_cold
+--samples 30 --at iload=0`), 29 runs gave no value for that reason and one re-enable
+was still at 1.748 V 4.7 us after its edge; the one run that measured read 2.93 us and
+4.09%. The schematic of the same core shows no drift (ss_cold, 10 mA, 4 samples: at
+most 2.27 us and 0.04%), so the extracted wiring slows that loop's start. Which node sets
+it was not read.
+The start-up rows therefore stay open at ss_cold until that loop lands before ready, for
+example with its own fast start or a preset of E and F like the one for O and GN. The O
+and GN preset itself still copies the old supply-following reference (diode, resistor,
+diode at eight times the current); at 2.1 V it now stands up to about 40 mV off the new
+rest levels, on the side where push and pull are both weaker.
+
+**Other rows on the merged core.** Each is `signoff sim signoff/shale_rail.toml BENCH
+--corner C` on the extracted core at the end of this round, unless noted.
+
+| Row | Corner | Figure | Before this round |
+|---|---|---|---|
+| startup (nominal sample, 0, 1 and 10 mA) | ss_cold | 2.42, 1.95 and 1.97 us, 2.84, 1.38 and 0.65% | 2.53 us and 3.01% worst |
+| bias_start | ss_cold | 0.64 us | 0.64 us |
+| phase margin, worst load | tt, ff_hot, ss_cold | 45.11 deg (300 uA), 45.75 deg (1 mA), 45.41 deg (300 uA) | 45.66 deg |
+| reenable, peak and time | ff_hot, ss_cold | 0.32% and 1.64 us, 3.54% and 2.98 us | 1.94% and 2.41 us worst |
+| clamp_stability | tt | 0% | 0% |
+| x_loop | tt | 58.07 deg | 56.05 deg |
+| quiescent, 2.1 V and 3.3 V | tt | 58.60 and 59.22 uA | 58.50 uA |
+| power_down | ff_hot | 0.063 uA | 0.042 uA |
+| undershoot | ff_hot | 162.42 mV | 161.69 mV |
+| release_overshoot | ff_hot | 185.5 mV | 182.1 mV |
+| duty_cycle enable peak, release peak | ss_cold | 1.38%, 174.3 mV | 2.05%, 186.2 mV |
+| supply_ramp | ff_hot | 5.18% | 5.32% |
+| core_offset (`signoff run signoff/ddcc_core.toml`, DRC and LVS clean) | ss_cold sample 19 | 8.48 mV | 8.16 mV |
+
+The undershoot read 161.57 mV on the core just before the merge and 162.42 mV after it,
+so the 0.7 mV over the figure before this round came with the merge. The quiescent,
+power-down, undershoot, supply-ramp, bias_start, x_loop and tt and ff_hot phase-margin
+figures were read on the merged core before the last two changes (the follower offset and
+the stronger DONE reset), which act only until DONE. The ss_cold re-enable, 2.98 us
+against 3 us, ends in the same slow settling of the X-stage bias loop as the
+startup_mismatch rows. The planted fault (ready gate on one side) was not rerun against
+the new start-up, whose ramp no longer depends on the pull paths at ready in the same way.
+
+**Why the second round is not landed.** The clean-clone sign-off of the core with the
+round's start-up and the constant-current X stage merged read 17.77 mV of core offset at
+ss_cold, sample 9, against 9 mV (4 of 90 samples over). In that sample, with Z held at the
+no-load gate level, DONE sat half-way at 0.835 V and Y2S stood 17 mV below REF, so the
+tap followed Y2S; once Z moved to the full-load level the latch snapped and the offset
+read 0.82 mV. A DONE latch that can rest half-way leaves the regulator's reference off by
+that much, and with the slow K, E, F settling at ss_cold and the lost start-up and
+undershoot margin above, the merged core would have lost rows that are met. The landed
+start-up is the one described in the README, and the startup_mismatch bench and its rows
+hold it.
+
