@@ -50,8 +50,8 @@ xmnpc PC NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58
 
 * NMOS cascode bias
 xmpnc NC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* A long diode lifts NC (0.21 V at 24 squares and 0.27 V at 32, against a 1/5 diode, at
-* ss_cold). While an empty output ramps, the X pull device then stays out of triode below
+* A long diode lifts NC, by 0.24 V at these 28 squares against a 1/5 diode, in regulation at
+* ss_cold. While an empty output ramps, the X pull device then stays out of triode below
 * its cascode, so GN winds up less and the X stage turns round sooner when the output
 * arrives. At 32 squares ngspice found no operating point for the x_loop bench at tt.
 xmnc NC NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 28 sq
