@@ -67,52 +67,75 @@ alone) and does not overshoot at tt and ff_hot. These are the startup rows of th
 named under Results. A re-enable from a charged output settles within 2.5 us with at most
 2% overshoot in the same run.
 
+Over mismatch the start-up holds at tt and ff_hot but not at ss_cold, where the worst of
+30 samples peaks 8% and settles in 3.7 us (the table under Results). At ready Y2S stands
+halfway between FB and REF, so pair A saturates and the ramp is set by how well the X
+stage's tails and pairs match rather than by the soft-start. A linear soft-start that
+keeps X near REF met tt and ff_hot in a design round, but is not part of this circuit yet
+(doc/failures.md, start-up under mismatch).
+
 ## Results
 
 The core (ddcc_core) is drawn by layout/ddcc_core.py, clean in Magic and KLayout DRC and
 matched in netgen LVS by `signoff run signoff/ddcc_core.toml`, and every whole-regulator
 row below simulates its Magic extraction. The other blocks are schematics. The table was
-typed out by `tools/results_table.py` from the clean-clone `.ci/run` of commit c2ec451
-(2026-12-24, empty HOME, 1532 s of CI wall time), whose two sign-off runs ended in
-SIGNOFF PASS for ddcc_core and SIGNOFF OPEN for shale_rail. The tt column is the worst
-typical-corner value of each row. The status column is signoff's own wording: its "on the
-schematic" refers to pass_array, divider and enable, which the run simulated from their
-netlists, while ddcc_core is its extraction in every row. Missed rows stand in signoff/pending with the attempts
-in doc/failures.md. In the same run the core's own row, core_offset, reads 8.16 mV (ff_hot
-sample 8) against 9 mV, with an RMS of 3.16 mV over its 90 samples against the 2.4 mV
-planned.
+typed out by `tools/results_table.py` from the clean-clone `.ci/run` of commit 2e71cbb
+(2026-12-25, empty HOME, 572 s of CI wall time on 8 cores, 66.7 core-minutes), whose two
+sign-off runs ended in SIGNOFF PASS for ddcc_core and SIGNOFF OPEN for shale_rail. The tt
+column is the worst typical-corner value of each row. The status column is signoff's own
+wording. Its "on the schematic" refers to pass_array, divider and enable, which the run
+simulated from their netlists, while ddcc_core is its extraction in every row. The loop
+and psrr rows come from command benches (benches/settled_op.py), whose netlists signoff
+does not track, so their status lacks those words although they simulate the same
+extracted core and schematic blocks. Missed rows stand in signoff/pending with the
+attempts in doc/failures.md. In the same run the core's own row, core_offset, reads
+8.14 mV (ff_hot sample 8) against 9 mV, with the gate held at the no-load and full-load
+levels of each corner.
+
+The two start-up mismatch rows read "not measured" because 2 of their 270 runs (ss_cold,
+0 mA, samples 12 and 21) were still moving 3.9 us after EN, where the bench reads the
+final level. Over the other 268 runs the worst samples are:
+
+| Corner | Load | Worst settling | Worst peak | Runs over a limit |
+|---|---|---|---|---|
+| tt | 0, 1, 10 mA | 2.46, 2.49, 2.49 us | 1.81, 4.63, 3.57% | none |
+| ss_cold | 0, 1, 10 mA | 3.66, 3.14, 3.21 us | 7.97, 7.31, 5.95% | 23 of 88 |
+| ff_hot | 0, 1, 10 mA | 2.12, 2.18, 2.19 us | 2.80, 0.04, 0.04% | none |
 
 | Row | Limit | tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, typical corner alone | at most 2 | 0.1048 | 0.10483 | % | tt | met on the schematic |
-| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.1048 | 0.11188 | % | ss_cold | met on the schematic |
-| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.1222 | 0.32622 | % | ff_hot vdd=3.3 | met on the schematic |
-| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.296 | 1.4787 | % | ff_hot vdd=3.3 sample 18 | met on the schematic |
+| Whole circuit through enable, load steps, line step and disable: settled output error from 1.8 V, every corner | at most 2 | 0.1048 | 0.11247 | % | ss_cold | met on the schematic |
+| Output within 1.8 V +-2% over load 0 to 10 mA, input 2.1 and 3.3 V, every corner, untrimmed | at most 2 | 0.128 | 0.32744 | % | ff_hot vdd=3.3 | met on the schematic |
+| Output within 1.8 V +-2% over line, load and every corner, worst sample of the mismatch run, untrimmed | at most 2 | 1.299 | 1.4794 | % | ff_hot vdd=3.3 sample 18 | met on the schematic |
 | Dropout at 10 mA, slow corner, -40 C | at most 250 | stated at ss_cold | 137.17 | mV | ss_cold | met on the schematic |
 | Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, every corner | at most 150 | 142.8 | 161.69 | mV | ff_hot | missed on the schematic |
 | Enable to within 2% of final output at 1 mA load | at most 3 | 2.448 | 2.4478 | us | tt | met on the schematic |
 | Output overshoot after enable at 1 mA load | at most 5 | 0.0002245 | 2.064 | % | ss_cold | met on the schematic |
-| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 45.66 | 45.66 | deg | tt iload=300u | met on the schematic |
+| Regulation loop phase margin from 0.1 to 10 mA | at least 45 | 45.66 | 45.66 | deg | tt iload=300u | met |
 | Input current with no load, reference excluded, typical corner, 27 C | at most 60 | 58.5 | 58.503 | uA | tt | met on the schematic |
 | Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.041645 | uA | ff_hot | met on the schematic |
-| Supply rejection at 100 kHz, 10 mA load | at least 30 | 27.5 | 21.927 | dB | ss_cold | missed on the schematic (stretch) |
+| Supply rejection at 100 kHz, 10 mA load | at least 30 | 27.5 | 21.927 | dB | ss_cold | missed (stretch) |
 | Worst undershoot over the long duty-cycled burst record, Verilog-A model | at most 80 | not measured |  | mV |  | not measured (stretch) |
 | Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 56.05 | 56.053 | deg | tt | met on the schematic |
-| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.0195 | 0.64299 | us | ss_cold | met |
-| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | 280 | mV | ss_cold | met on the schematic |
+| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.4649 | 1.4545 | us | ss_cold | missed |
+| Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | -160 | mV | ss_cold | missed on the schematic |
 | Verilog-A model against the transistors on load-step undershoot, same corner | at most 15 | not measured |  | % |  | not measured |
-| Smallest settled pass current with the output held low, every corner | at least 20 | 24.49 | 24.494 | mA | tt | met on the schematic |
+| Input current with no load at 3.3 V, reference excluded, typical corner, 27 C | at most 60 | 60.62 | 60.62 | uA | tt | missed on the schematic |
+| Smallest settled pass current with the output held low, every corner | at least 20 | 24.49 | 24.493 | mA | tt | met on the schematic |
 | Largest settled pass current with the output held low, every corner | at most 60 | 36.99 | 54.378 | mA | ff_hot | met on the schematic |
-| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 1.108 | 1.1084 | % | tt | met on the schematic |
+| Peak-to-peak ripple of the limited pass current, as a share of its mean | at most 5 | 1.11 | 1.1098 | % | tt | met on the schematic |
 | Enable to within 2% of final output with the divider alone and at 10 mA | at most 3 | 2.453 | 2.5327 | us | ss_cold iload=0 | met on the schematic |
 | Output overshoot after enable with the divider alone and at 10 mA | at most 5 | 0.0002049 | 3.0108 | % | ss_cold iload=0 | met on the schematic |
-| Output peak above final after EN low for 0.3 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 1.244 | 1.9417 | % | ff_hot | met on the schematic |
-| Re-enable edge to within 2% of final output from a charged output, 0, 1 and 10 mA, worst case | at most 3 | 2.406 | 2.4064 | us | tt | met on the schematic |
-| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 1.078 | 5.3246 | % | ff_hot | missed on the schematic |
+| Output peak above final after EN low for 0.3, 1.5, 3, 6 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 1.245 | 1.9614 | % | ff_hot | met on the schematic |
+| Re-enable edge to within 2% of final output after EN low for 0.3, 1.5, 3, 6 and 20 us, 0, 1 and 10 mA, worst case | at most 3 | 2.396 | 2.3961 | us | tt | met on the schematic |
+| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 1.08 | 5.3293 | % | ff_hot | missed on the schematic |
 | Output peak above the settled no-load level after each 10 to 0 mA release with a 100 ns edge, worst release | at most 150 | 201.7 | 280.84 | mV | ss_cold | missed on the schematic |
-| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 0.001808 | 2.0451 | % | ss_cold | met on the schematic |
+| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 0.001918 | 2.0451 | % | ss_cold | met on the schematic |
 | Output peak above the settled 1 mA level after the 10 to 1 mA release of the duty cycle | at most 150 | 118.8 | 186.2 | mV | ss_cold | missed on the schematic |
 | VG clamp acting with the divider alone: second peak of VG after a 0.2 uA step into VG, as a share of the first, worse edge | at most 20 | 0 | 0 | % | tt | met on the schematic |
+| Enable and re-enable to within 2% of final output at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 3 | not measured |  | us |  | not measured |
+| Output peak above final after enable and re-enable at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 5 | not measured |  | % |  | not measured |
 
 ![Layout of ddcc_core](doc/ddcc_core_layout.png)
 
@@ -145,13 +168,24 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make wire-caps` | extracts the core and prints the wiring capacitance of each net (`NETS="xbias_rsp xamp_o"` for some) |
 | `make offset-sensitivity` | each device's share of the core's tap offset sigma at the no-load and full-load gate levels, from one schematic run at `CORNER` (tt unless given), into build/offset_sensitivity/ |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`.
+CI runs `.ci/run`, which installs what is missing, calls `make test`, and prints its wall
+time and the user time of everything it ran (core-minutes), the figure that a two-core
+machine pays.
 
 The measurement code in shale_meas/ reads ngspice raw files and measures settling,
 overshoot, undershoot, windowed error, the dropout crossing and Tian-method loop gain.
 benches/post.py uses it after each bench that needs it. Its tests in tests/ run on
 synthetic waveforms that tests/cases/make_cases.py writes into a temporary folder at the
 start of each pytest session; no raw file is committed.
+
+Most benches are plain transient decks that enable the regulator and read settled
+windows, so no bench depends on ngspice finding a DC operating point of the enabled
+regulator. The two small-signal benches (loop and psrr) cannot, so benches/settled_op.py
+runs each of them as a signoff command bench in two passes: a transient that enables the
+regulator writes every node voltage, and the deck then runs with those voltages as
+.nodeset, so each of its operating points converges directly. The run fails if any op
+still needs gmin or source stepping or ngspice's transient fallback, and each deck checks
+that its op regulates (output within 2% of 1.8 V, ready high).
 
 The design failures met so far are in doc/failures.md, and the review findings with the
 runs that cover them are in doc/design_review.rst.
