@@ -12,7 +12,6 @@ benches/post.py named by --post measures what the deck wrote:
 """
 
 import argparse
-
 import os
 import re
 import subprocess
