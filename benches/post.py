@@ -157,24 +157,25 @@ def supply_ramp(folder):
 
 # start-up mismatch: one regulator at the bench's load starts from an empty output at
 # 0.5 us, has its load released at 5.4 us and EN low from 8 to 8.3 us, and is re-enabled
-# with the load stepping on; each edge is judged against the level the output held before
-# the release, and the output must also be back at the end. The windows start under 4 us
-# after each edge, where a slow cold tail can still move the output by a few mV, so they
-# allow a drift of 0.5% between their halves rather than 0.2%.
+# with the load stepping on. Both edges are judged against the level at the end of the
+# record, where the same load is on. A cold start with no load can still ring back through
+# the 2% band 4 us after its edge, so the window before the release cannot serve as the
+# final level. The last window starts under 4 us after the re-enable, where a slow cold tail
+# can still move the output by a few mV, so it allows a drift of 0.5% between its halves
+# rather than 0.2%.
 MISMATCH_EDGES = [("startup", 0.5e-6, 5.4e-6), ("reenable", 8.3e-6, 13e-6)]
-MISMATCH_SETTLED = [(4.4e-6, 5.4e-6), (12e-6, 13e-6)]
+MISMATCH_FINAL = (12e-6, 13e-6)
 MISMATCH_DRIFT_PCT = 0.5
 
 
 def startup_mismatch(folder):
     t, vout = transient(folder, "startup_mismatch.raw", "vout")
-    levels = [wave.regulated_level(t, vout, *window, VOUT_TARGET, REGULATED_PCT,
-                                   drift_pct=MISMATCH_DRIFT_PCT)
-              for window in MISMATCH_SETTLED]
+    final = wave.regulated_level(t, vout, *MISMATCH_FINAL, VOUT_TARGET, REGULATED_PCT,
+                                 drift_pct=MISMATCH_DRIFT_PCT)
     peaks, settles = [], []
     for case, edge, end in MISMATCH_EDGES:
-        peaks.append((case, enable_peak_pct(t, vout, edge, end, levels[0])))
-        settle = wave.settling_time(t, vout, edge, tol_pct=2.0, final=levels[0], end=end)
+        peaks.append((case, enable_peak_pct(t, vout, edge, end, final)))
+        settle = wave.settling_time(t, vout, edge, tol_pct=2.0, final=final, end=end)
         settles.append((case, settle * 1e6))
     return worst_and_cases(peaks, settles)
 

@@ -73,13 +73,33 @@ def test_the_command_prints_nothing_on_failure(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_an_output_still_falling_fails(tmp_path):
+def test_an_output_still_falling_at_the_end_fails(tmp_path):
     t = np.linspace(0, 13e-6, 13001)
     v = ramp(t, 0.5e-6, *GOOD[0])
-    v -= np.clip(t - 4.4e-6, 0, None) * 30e3  # 30 mV/us from the start of the first window
+    later = t >= 8.3e-6
+    v[later] = ramp(t[later], 8.3e-6, *GOOD[1])
+    v -= np.clip(t - 12e-6, 0, None) * 30e3  # 30 mV/us through the last window
+    data = make_cases.raw_plot("Transient Analysis", {"time": t, "v(vout)": v}, binary=True)
+    (tmp_path / "startup_mismatch.raw").write_bytes(data)
+    with pytest.raises(post.wave.MeasureError, match="still moving"):
+        post.startup_mismatch(str(tmp_path))
+
+
+def test_a_start_up_ringing_before_the_release_is_measured(tmp_path):
+    t = np.linspace(0, 13e-6, 13001)
+    v = ramp(t, 0.5e-6, *GOOD[0])
+    # a 50 mV ring, back inside the 36 mV band for good 3.74 us after EN
+    ring = (t > 2.5e-6) & (t < 4.5e-6)
+    v[ring] += 0.05 * np.sin((t[ring] - 2.5e-6) / 2e-6 * 2 * np.pi)
     later = t >= 8.3e-6
     v[later] = ramp(t[later], 8.3e-6, *GOOD[1])
     data = make_cases.raw_plot("Transient Analysis", {"time": t, "v(vout)": v}, binary=True)
     (tmp_path / "startup_mismatch.raw").write_bytes(data)
-    with pytest.raises(post.wave.MeasureError, match="still moving"):
+    figures = dict(post.startup_mismatch(str(tmp_path)))
+    assert figures["settle_startup_us"] == pytest.approx(3.74, abs=0.01)
+
+
+def test_a_start_up_outside_the_band_at_the_release_fails(tmp_path):
+    write_case(tmp_path, (5.5e-6, 1.8, 0.0), GOOD[1])
+    with pytest.raises(post.wave.MeasureError, match="still outside the band at 5.4e-06 s"):
         post.startup_mismatch(str(tmp_path))
