@@ -673,3 +673,24 @@ undershoot margin above, the merged core would have lost rows that are met. The 
 start-up is the one described in the README, and the startup_mismatch bench and its rows
 hold it.
 
+
+**Two runs that gave no value.** Over the 270 runs of the rows, two (ss_cold, 0 mA, samples
+12 and 21) failed the settled test of the window before the release, 3.9 us after EN,
+because the output was still coming back from a sag below the band. The window before the
+release no longer sets the final level. Both edges are now judged against the level over
+the last microsecond of the record, 3.7 us after the re-enable, with the same load on.
+`signoff sim signoff/shale_rail.toml startup_mismatch --samples 30` on the core as landed
+then measures every run: 3.92 us (ss_cold, 0 mA, sample 21) and 7.85% (ss_cold, 0 mA,
+sample 13) at worst, 16 and 19 of the 270 runs over the rows, all at ss_cold; tt at most
+2.49 us and 4.63%, ff_hot at most 2.19 us and 2.83%.
+
+The node waveforms of sample 21 (ss_cold, VIN 2.1 V, no load, the run deck rerun with VG,
+X, SINK and the clamp nodes saved) show what sets that time. Ready comes 0.7 us after EN,
+and X stands 0.25 to 0.3 V below REF while the output ramps at 1.45 V/us. The output
+peaks at 1.90 V at 2.9 us, X turns to push, and the push copy drives SINK to 0.69 V, so the
+output sink pulls the output back through 1.8 V at 3.85 us. VG is still 0.35 V above its
+rest then, and SINK falls only at about 0.2 V/us, because the quarter pull copy gives about
+0.3 uA against the 400 um2 gate of the output sink. The output sags to 1.760 V at 4.4 us,
+just outside the 2% band. The overshoot sets the peak row, and this late sink release turns
+it into the time row. Both sit in the output sink and the release path that the issue on
+margin by design takes up.
