@@ -692,5 +692,5 @@ output sink pulls the output back through 1.8 V at 3.85 us. VG is still 0.35 V a
 rest then, and SINK falls only at about 0.2 V/us, because the quarter pull copy gives about
 0.3 uA against the 400 um2 gate of the output sink. The output sags to 1.760 V at 4.4 us,
 just outside the 2% band. The overshoot sets the peak row, and this late sink release turns
-it into the time row. Both sit in the output sink and the release path that the issue on
-margin by design takes up.
+it into the time row. Both sit in the output sink and its release, on which the
+release_overshoot and duty_release_peak rows also depend.
