@@ -6,8 +6,8 @@ bias_start: beta-multiplier start-up after enable edges and supply ramps
 * The core's own parts, wired as in ddcc_core. The probes read device currents by name,
 * which the extracted core renumbers, so this bench keeps the schematic.
 .subckt core_parts VIN GND FB REF X XC Z ENB IBLIM RDY SINK
-xbias VIN GND ENB ENA PB PC NB NL NC IBLIM RDY RDN bias
-xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC SINK RDN ddcc
+xbias VIN GND ENB ENA PB PC NB NL NC PF IBLIM RDY RDN bias
+xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC PF SINK RDN ddcc
 .ends core_parts
 
 * Three copies of the core run side by side in one transient.

@@ -35,8 +35,8 @@ crdy rdy 0 10f
 viblim iblim 0 1
 
 * core, wired as in ddcc_core with the X gate taken out
-xbias vin 0 enb ena pb pc nb nl nc iblim rdy rdn bias
-xamp vin 0 fb ref x xg xc z ena enb pb pc nb nl nc sink rdn ddcc
+xbias vin 0 enb ena pb pc nb nl nc pf iblim rdy rdn bias
+xamp vin 0 fb ref x xg xc z ena enb pb pc nb nl nc pf sink rdn ddcc
 
 * loop break: DC closes through the inductor, AC enters through the capacitor
 lbreak x xg 1e9

@@ -1,6 +1,6 @@
 * ddcc_core bias: native beta multiplier, start-up kick, fast start, ready detector
 
-.subckt bias VIN GND ENB ENA PB PC NB NL NC IBLIM RDY RDN
+.subckt bias VIN GND ENB ENA PB PC NB NL NC PF IBLIM RDY RDN
 
 * enable inverter
 xinvp ENA ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,6 +55,15 @@ xmpnc NC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=
 * its cascode, so GN winds up less and the X stage turns round sooner when the output
 * arrives. At 32 squares ngspice found no operating point for the x_loop bench at tt.
 xmnc NC NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 28 sq
+
+* folding-source gate line PF
+* One folding unit as a diode with its own 100 kOhm, fed from NB, so the resistor drop is
+* the same on both sides of the mirror. The diode's own mismatch moves every folding unit
+* alike.
+xmfr PF PF SFR VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrfr VIN SFR GND sky130_fd_pr__res_high_po w=0.69 l=190 $ 100 kOhm
+xmfn PF NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5 uA at the tail's density
+xpdpf PF ENA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fast start, on from enable until ready
 * Each line gets extra source and diode current at its own density, so it moves several

@@ -1,6 +1,6 @@
 * DDCC amplifier: native input pairs, folded mirror, class-AB X stage, Z copies
 
-.subckt ddcc VIN GND FB REF X XG XC Z ENA ENB PB PC NB NL NC SINK RDN
+.subckt ddcc VIN GND FB REF X XG XC Z ENA ENB PB PC NB NL NC PF SINK RDN
 
 * pair A (Y1, Y2) and pair B (Y3, X)
 xmy1 F1 FB TA GND sky130_fd_pr__nfet_05v0_nvt w=14 l=7 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 98 um2 matched
@@ -21,14 +21,9 @@ xrtrack Y2S TRK GND sky130_fd_pr__res_high_po w=0.35 l=430 $ as xrss
 xtrack TRK RDN FB GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * folding sources and cascodes
-* The folding units have 100 kOhm source resistors and copy their own degenerated diode,
-* fed from NB, rather than PB. At 1.5 uA the resistors drop 0.15 V and cut the units'
-* threshold mismatch at the tap by about three. The diode's own mismatch moves both sides
-* alike.
-xmfr PF PF SFR VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding unit as a diode
-xrfr VIN SFR GND sky130_fd_pr__res_high_po w=0.69 l=190 $ 100 kOhm
-xmfn PF NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5 uA at the tail's density
-xpdpf PF ENA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The folding units have 100 kOhm source resistors, and their gate line PF comes from a
+* degenerated diode of the same unit in the bias block. At 1.5 uA the resistors drop 0.15 V
+* and cut the units' threshold mismatch at the tap by about three.
 xmf1a F1 PF SF1A VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units, 3 uA
 xmf1b F1 PF SF1B VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmf2a F2 PF SF2A VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58

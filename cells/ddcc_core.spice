@@ -4,6 +4,6 @@
 .include ddcc.spice
 
 .subckt ddcc_core VIN GND FB REF X XC Z ENB IBLIM RDY SINK
-xbias VIN GND ENB ENA PB PC NB NL NC IBLIM RDY RDN bias
-xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC SINK RDN ddcc
+xbias VIN GND ENB ENA PB PC NB NL NC PF IBLIM RDY RDN bias
+xamp VIN GND FB REF X X XC Z ENA ENB PB PC NB NL NC PF SINK RDN ddcc
 .ends ddcc_core
