@@ -694,3 +694,14 @@ rest then, and SINK falls only at about 0.2 V/us, because the quarter pull copy 
 just outside the 2% band. The overshoot sets the peak row, and this late sink release turns
 it into the time row. Both sit in the output sink and its release, on which the
 release_overshoot and duty_release_peak rows also depend.
+
+A quicker sink release was tried on that reading. The output sink and its diode went to
+the same W/L at half the length (w=200 l=0.5 and w=1 l=0.5), a quarter of the gate area.
+Over the same 30 samples at ss_cold with no load the worst time fell from 3.92 to 3.25 us
+(9 runs over 3 us instead of 12) and the worst peak stayed at 7.84%. The release,
+undershoot, supply-ramp, re-enable, quiescent and power-down figures moved by less than
+1%. But the nominal start-up at ss_cold with no load (`signoff sim
+signoff/shale_rail.toml startup --corner ss_cold`) went from 2.53 to 3.07 us, because a
+sink that also turns on four times faster pulls the overshoot down harder and the sag goes
+deeper. The change was not kept. The sink's speed alone does not set the sag, and its
+strength against the time VG needs to return has to be designed together.
