@@ -701,9 +701,11 @@ Over the same 30 samples at ss_cold with no load the worst time fell from 3.92 t
 (9 runs over 3 us instead of 12) and the worst peak stayed at 7.84%. The release,
 undershoot, supply-ramp, re-enable, quiescent and power-down figures moved by less than
 1%. But the nominal start-up at ss_cold with no load (`signoff sim
-signoff/shale_rail.toml startup --corner ss_cold`) went from 2.53 to 3.07 us. Its node
-waveforms show why: the 1 um wide diode stands at a higher Vgs than the 5 um output
-fingers at the same density, so the sink ratio rose well above 200. SINK reached 0.84 V
-against 0.36 V as landed, and the output sagged to 1.755 V instead of 1.773 V. The change
-was not kept. A fair test of the sink's speed needs a diode of the fingers' width, which
-changes the ratio or the SINK current, so it belongs with the sink's design as a whole.
+signoff/shale_rail.toml startup --corner ss_cold`) went from 2.53 to 3.07 us. In its node
+waveforms SINK reached 0.84 V against 0.36 V as landed, so the output fingers were driven
+much harder, and the output sagged to 1.755 V instead of 1.773 V. A 1 um wide diode of
+0.5 um length can be expected to need more Vgs than the 5 um fingers at the same density,
+which would raise the ratio above 200; the sink currents themselves were not read. The
+change was not kept. A fair test of the sink's speed needs a diode of the fingers' width,
+which changes the ratio or the SINK current, so it belongs with the sink's design as a
+whole.
