@@ -45,8 +45,8 @@ loop, I_LS = (VIN - Vsg - Vgs)/R, so the X-stage current at the lowest working s
 59.7 and 61.8 uA at 2.1, 3.0 and 3.3 V on the schematic (60.62 uA at 3.3 V extracted).
 The headroom bench watches the X stage through its translinear ratio (push/I_LS). Any
 translinear loop copies the current of its own diodes, so the fix has to give A and B a
-constant I0 and leave only the resistors with I_R. Two versions were built on a side
-branch and neither is landed:
+constant I0 and leave only the resistors with I_R. Three versions were built on side
+branches, and none is landed:
 
 - A native NMOS on a gate C, set by a one-transistor loop (a native copy of B against a PB
   unit), in parallel with R_ref, and the same element between O and GN. The reference held
@@ -65,6 +65,87 @@ branch and neither is landed:
   current on a shorter resistor recovered the start-up (2.42 and 2.85 us) but read
   10.26 mV of core offset. On the extraction the K, E, F loop also settles 5 to 6 us after
   EN at ss_cold, which the start-up mismatch rows see (below).
+- A and B each held by a flipped follower, so R_ref's current never passes
+  through a reference device. The sense device xmpr carries I0 (half an NB unit) at the
+  push density and the native follower xmfa supplies I_R into A. B sits below a native
+  stack at I_F, the B follower's own I_F is taken back out of B by a copy of the stack
+  diode, and the shunt xmnr carries exactly I_R. A copy of xmnr feeds the PMOS diode PR,
+  whose copies drive O with 4 I_R and, through the native diode NR, GN with 4 I_R. R_ref
+  is 4000 um, four times R_ls, so R_ls keeps its length and current and O - GN = A - B.
+  Until ready, BD, PR and NR are tied to NL, A and B through natives and A is pulled down
+  by one NB unit. The steps that led there are below, each on the extracted core at
+  ss_cold with no load (`signoff sim signoff/shale_rail.toml startup --corner ss_cold
+  --at iload=0`) unless another command is named.
+
+| Step | Result | Mechanism |
+|---|---|---|
+| A a diode at I0 with I_R returned by a PR copy, B follower without the I_F return (`quiescent --corner tt --schematic`) | X stage off, VOUT 1.28 V | the shunt carried I_R + I_F, so the copies added 4 I_F to R_ls, 1.3 V of extra shift |
+| xmpi and xmns single w=15 devices against w=3.75 references (same command) | VOUT 1.7746 V | the width ratio read 10% low, 0.28 uA into O; the copies are units now |
+| PR charged by the I_R copy alone (`startup --corner ss_cold --schematic`) | 4.76 us | 0.12 uA charged PR's 0.75 pF until 6 us after EN |
+| three NB units on PR until ready | 3.00 us, 4.65% | the return copy held A at VIN through the window, and A then fell on I0 alone |
+| the same three units on A as well | 3.46 us, 10.7% | A fell below its level and the return copy pulled it 0.8 V up after ready |
+| GN sink as 5 V NMOS copies of xmnr (`signoff run signoff/ddcc_core.toml`) | core_offset 13.13 mV, 10 of 90 over 9 mV, spread at ff_hot 4.65 mV against 3.53 mV on main | weak-inversion copies of 37.5 um2 mismatch by about 2% and the difference lands on O; GN now takes native copies of NR, fed from PR like O |
+| A follower loop, AD preset to VIN, boost on AD | 3.69 us, 5.99% | AD fell to ground, and the follower can only source, so A fell on I_R |
+| AD preset to ground, three NB units on A, boosts on BV and BD | 3.59 us, 12.7% | BD dropped 0.28 V when its boost stopped, and B stood 0.12 V high for 1 us |
+| I_F doubled, xmnr and xmnf halved, BV and BD boosts a third | 3.87 us, 7.7% | as above, smaller |
+| PR and NR tied to A and B instead of the PR boost | 3.78 us, 6.9% | the AD boost held A 0.35 V low, PR with it, and xmpi held O at VIN through the window |
+| AD boost removed, BD tied to NL, smaller stack | 3.51 us, 6.7% | with 2.1 V on their gates the 5 V ties hardly pass 1 V at ss_cold (PR read 1.29 V at ready against 0.83 V); the ties are natives now |
+| 1 pF on PR and NR | schematic 3.05 us, 0.16%; extracted with native ties 3.29 us, 4.5% | PR stood 0.2 V high for 2 us after ready |
+| native ties, BV boost kept, A sink three or one NB unit | 3.48 us, 6.3%; 3.13 us, 4.6% | B stood 60 mV high in the window and held GN down through NR |
+| BV boost removed, A sink none, one, two units | 3.31 us, 5.1%; 2.65 us, 2.8%; 3.62 us, 6.4% | one unit brings A to its level as AD rises, more takes A below it |
+| two and four units feeding NR (`signoff sim signoff/ddcc_core.toml core_offset`) | 14.59 and 11.93 mV, spreads at ff_hot 4.82 and 4.23 mV; with `--corner ff_hot --samples 30 --seed 7` four units read 4.52 mV against 3.46 mV for one and 4.05 mV on main; 59.44 uA at 3.3 V with four | not found; one unit kept |
+| four times the area for the O and GN copies, or for xmnr, xmnf and the stack | seed-7 spreads 3.94 and 3.81 mV, start-up still moving at 12 us or 3.20 us | the larger gates on PR, NR, BD and BV settle after ready |
+| a cascode on the NR feed, gate on NR or on A (`quiescent --corner tt --schematic`) | VOUT 0.2 to 0.3% high, or 1.83 V with the feed in triode | at 2.1 V there is no room for a second Vsg below VIN - Vsg |
+| a resistor from the NR feed to NR, 1800 to 4000 um (schematic) | VOUT within 0.5 mV over 2.1 to 3.3 V at tt with 1800 um, but the X current 1.08 to 1.40 uA and VOUT 1.8075 V at ff_hot | the O balance moves the translinear sum by about 1 mV per 0.1% of shift current |
+| the 1800 um resistor on the extraction (`signoff run signoff/ddcc_core.toml`, startup, headroom) | core_offset 9.57 mV, 3 of 90 over 9 mV; start-up at ss_cold 2.30 us and 0.55%; headroom -220 mV; core 11% wider | the offset spread fell (3.20 mV at ff_hot) but its mean at ff_hot rose to 4.09 mV against 2.10 mV on main |
+| the same with xmpf 1.6% wide and xmpr at w=2.1 and 1.8, so X rises 15 and 30% | means at ff_hot 2.24 and 2.17 mV, spread 3.52 mV, as main's; core_offset 10.20 mV, 2 of 90 over; 59.06 uA at 3.3 V; start-up at ss_cold 2.39 us and 0.10%, but startup_mismatch (12 samples) 3.65 us and 8.71% with one run still moving at 5.4 us | the larger X current brought the offset mean at ff_hot down to main's; what widened the start-up spread was not read, so this version is not landed |
+
+  On the version kept at the end of that branch the core offset reads 9.12 mV at ff_hot
+  sample 2, one of 90 over 9 mV, with the same spread as main (3.44 against 3.53 mV at ff_hot) and a mean 0.9 mV
+  higher there. With `--seed 7` it reads 8.83 mV over all 90 against 8.08 mV on main. Note
+  that every change of the netlist redraws which extracted device takes which mismatch
+  sample, so the worst of 90 moves by several mV between versions of equal spread (xmpf
+  at w=3.76 read 11.11 mV at tt). The NR feed xmpf sees VIN - NR while xmpi sees one Vsg,
+  so its channel-length modulation moves the balance at O with VIN. That drift fails the
+  headroom bench's 1 mV offset check at 2.70 V (-620 mV, against -160 mV from the folding
+  cascodes on main), while push and pull stay within 10% of their 3.3 V currents. The
+  re-enable after 0.3 us of EN low at ss_cold reads 2.32% and 2.56 us at 1 and 10 mA,
+  against 1.88% and 2.16 us on main (`signoff sim signoff/shale_rail.toml reenable
+  --corner ss_cold`). PR, NR, BD and AD are clamped in power-down and come back only
+  through the ready window, which is the likely cause, but the waveforms were not read.
+
+  Two more changes were tried on that version with `signoff run signoff/ddcc_core.toml`.
+  Four times the gate area (twice W and L) for every small device of the new reference
+  and level shift read 10.55 mV at ff_hot sample 11, two of 90 over 9 mV, with an RMS of
+  3.09, 2.78 and 4.19 mV at tt, ss_cold and ff_hot against 3.26, 2.89 and 4.43 mV on main,
+  and its redraw broke a met4 spacing rule. The Z push cascode at twice its width (below)
+  read 9.27 mV at ff_hot sample 1. The flipped-follower bias meets quiescent_3v3 (58.43 uA
+  at tt, 3.3 V), but it is not landed, because the core offset, which is met on main, fails
+  on every version of it.
+
+**The core offset has no margin to spend.** The core_offset row takes the worst of 90
+mismatch samples against 9 mV, and its spread is 2.9 to 4.4 mV RMS per corner, so the
+expected worst of 90 lies near the limit. Every change to the netlist redraws which
+extracted device takes which mismatch value: widening the Z push cascode xmpzc alone left
+the per-sample figures of main correlated by 0.10 with the old ones. The worst of 90 then
+moved between 8.14 mV (main) and 10.55 mV over the versions above, without a change of
+spread that the 30 samples per corner can resolve. Two parts of it can be designed out.
+
+- Spread. `make offset-sensitivity CORNER=ff_hot` on the flipped-follower netlist gives
+  3.67 mV in all, of which the XC sink reference takes 2.64 mV: the two PB units that feed
+  it (xmsra, xmsrb) 1.37 mV each and its two diodes (xmnrua, xmnrub) 1.27 mV each. Their
+  error lands on the whole 16 uA of the XC sink. Four units on each side would cut them
+  to 1.87 mV and the total to about 3.2 mV, but they cost 2.9 uA of supply current.
+- Mean at ff_hot. With Z at the no-load gate level (2.78 V at 3.3 V) the schematic core
+  reads 2.55 mV at ff_hot against 0.82 and 0.80 mV at tt and ss_cold. Its node voltages
+  show the Z push cascode xmpzc in triode: ZP stands at 2.956 V, 0.17 V above Z, while the
+  reference drain CR stands at 2.803 V, so the XC source units see 0.15 V less drain
+  voltage than their reference. At twice the width (w=140) xmpzc runs at the density of
+  the reference cascode xmsrcc and stays saturated, and the nominal offsets fall to 0.22,
+  0.20 and 0.69 mV at tt, ss_cold and ff_hot (`signoff sim signoff/ddcc_core.toml
+  core_offset --corner C --samples 0 --schematic`), with the worst phase margin at tt
+  45.71 deg against 45.66 deg. On main its sign-off read 10.04 mV at ff_hot over the 90
+  samples, so it is not landed on its own either.
 
 **The sink copies read the push high.** The quarter push copy of the sink drive (xpsk,
 2.5 um wide) carries 0.32 of the push current, against 0.23 for the quarter pull copy,
