@@ -147,6 +147,22 @@ spread that the 30 samples per corner can resolve. Two parts of it can be design
   45.71 deg against 45.66 deg. On main its sign-off read 10.04 mV at ff_hot over the 90
   samples, so it is not landed on its own either.
 
+The same 90 runs with other fixed seeds (`signoff sim signoff/ddcc_core.toml core_offset
+--samples 30 --seed N`, N = 2 to 5, besides the sign-off's own seeds) show how much of the
+row is chance. The table gives the worst of each set of 90 and the pooled count over 9 mV.
+
+| Core | Sign-off seeds | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Over 9 mV | RMS at ff_hot |
+|---|---|---|---|---|---|---|---|
+| as landed | 8.14 | 10.63 | 13.58 | 12.25 | 8.56 | 6 of 450 | 4.76 mV |
+| xmpzc at w=140 | 10.04 | 8.97 | 8.52 | 6.97 | 8.29 | 2 of 450 | 4.14 mV |
+| flipped-follower X bias and xmpzc at w=140 | 9.27 | 7.63 | 11.12 | not run | not run | 4 of 270 | 4.36 mV |
+
+At the pooled rates a set of 90 passes about one time in three for the core as landed
+and two times in three with the wider cascode. The landed core meets the row on the
+sign-off's seeds, so the wider cascode, which fails on them, is not landed. A core that
+meets the row by design needs a smaller spread, and the XC sink reference is where it is,
+at the cost in supply current given above.
+
 **The sink copies read the push high.** The quarter push copy of the sink drive (xpsk,
 2.5 um wide) carries 0.32 of the push current, against 0.23 for the quarter pull copy,
 because narrow 5 V PMOS run at a higher density. Their difference eats the 0.2 uA band, so
