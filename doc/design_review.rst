@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before transistor work: the first review of the
 requirements and the plan, and a second review of the fixed plan. Neither review ran
 a simulation. The tables keep each finding with the run that covers it. The figures in every table are
-from the clean-clone CI run of commit 2e71cbb, with the core extracted, unless another
+from the clean-clone CI run of commit 6fedb20, with the core extracted, unless another
 run is named.
 
 First review
@@ -142,7 +142,7 @@ Second review
 Review of the first built regulator
 -----------------------------------
 
-Figures are from the clean-clone CI run of commit 2e71cbb (core extracted) unless a
+Figures are from the clean-clone CI run of commit 6fedb20 (core extracted) unless a
 ``signoff sim ... --schematic`` run is named.
 
 .. list-table::
@@ -205,7 +205,7 @@ Figures are from the clean-clone CI run of commit 2e71cbb (core extracted) unles
 Review of the drawn regulator
 -----------------------------
 
-Figures are from the clean-clone CI run of commit 2e71cbb (core extracted) unless another
+Figures are from the clean-clone CI run of commit 6fedb20 (core extracted) unless another
 run is named.
 
 .. list-table::
@@ -228,8 +228,9 @@ run is named.
    * - 17
      - The quiescent current follows VIN and passes 60 uA at 3.3 V (60.62 uA, tt).
      - major
-     - A constant-current X-stage bias met it (59.3 uA) but slowed the ss_cold start-up
-       past 3 us and is not landed (doc/failures.md, error amplifier core).
+     - Three constant-current X-stage biases were built. The two that met it (59.3 and
+       58.43 uA) lost met rows, the ss_cold start-up or core_offset over its 90 samples,
+       and none is landed (doc/failures.md, error amplifier core).
      - quiescent prints the current at 2.1, 3.0 and 3.3 V, and the project row
        quiescent_3v3 holds the 3.3 V figure: 52.11, 58.51 and 60.62 uA at 2.1, 3.0 and 3.3 V, tt. Listed in signoff/pending.
    * - 18
@@ -267,4 +268,4 @@ run is named.
        re-enable at 0, 1 and 10 mA over 30 samples at every corner. Two rounds of a
        linear soft-start met tt and ff_hot but are not landed (doc/failures.md, start-up
        under mismatch).
-     - startup_mismatch: not measured as a row because 2 of 270 runs (ss_cold, 0 mA, samples 12 and 21) were still moving 3.9 us after EN; over the other 268 runs 3.66 us and 7.97% at ss_cold (23 of 88 runs over a limit), 2.49 us and 4.63% at tt, 2.19 us and 2.80% at ff_hot. Listed in signoff/pending.
+     - startup_mismatch, both edges judged against the level at the end of the record: 3.92 us and 7.85% at ss_cold (27 of 90 runs over a limit), 2.49 us and 4.63% at tt, 2.19 us and 2.83% at ff_hot. Listed in signoff/pending.

@@ -68,19 +68,20 @@ named under Results. A re-enable from a charged output settles within 2.5 us wit
 2% overshoot in the same run.
 
 Over mismatch the start-up holds at tt and ff_hot but not at ss_cold, where the worst of
-30 samples peaks 8% and settles in 3.7 us (the table under Results). At ready Y2S stands
+30 samples peaks 7.9% and settles in 3.9 us (the table under Results). At ready Y2S stands
 halfway between FB and REF, so pair A saturates and the ramp is set by how well the X
-stage's tails and pairs match rather than by the soft-start. A linear soft-start that
-keeps X near REF met tt and ff_hot in a design round, but is not part of this circuit yet
-(doc/failures.md, start-up under mismatch).
+stage's tails and pairs match rather than by the soft-start. With no load the output then
+overshoots, and the output sink, which lets go slowly, pulls it back below the 2% band. A
+linear soft-start that keeps X near REF met tt and ff_hot in a design round, but is not
+part of this circuit yet (doc/failures.md, start-up under mismatch).
 
 ## Results
 
 The core (ddcc_core) is drawn by layout/ddcc_core.py, clean in Magic and KLayout DRC and
 matched in netgen LVS by `signoff run signoff/ddcc_core.toml`, and every whole-regulator
 row below simulates its Magic extraction. The other blocks are schematics. The table was
-typed out by `tools/results_table.py` from the clean-clone `.ci/run` of commit 2e71cbb
-(2026-12-25, empty HOME, 572 s of CI wall time on 8 cores, 66.7 core-minutes), whose two
+typed out by `tools/results_table.py` from the clean-clone `.ci/run` of commit 6fedb20
+(2026-12-25, empty HOME, 500 s of CI wall time on 8 cores, 58.4 core-minutes), whose two
 sign-off runs ended in SIGNOFF PASS for ddcc_core and SIGNOFF OPEN for shale_rail. The tt
 column is the worst typical-corner value of each row. The status column is signoff's own
 wording. Its "on the schematic" refers to pass_array, divider and enable, which the run
@@ -90,17 +91,18 @@ does not track, so their status lacks those words although they simulate the sam
 extracted core and schematic blocks. Missed rows stand in signoff/pending with the
 attempts in doc/failures.md. In the same run the core's own row, core_offset, reads
 8.14 mV (ff_hot sample 8) against 9 mV, with the gate held at the no-load and full-load
-levels of each corner.
+levels of each corner. The row has little margin. With four other sets of seeds the same
+core reads 8.56 to 13.58 mV, so a change of the core's netlist, which redraws the mismatch
+of its extracted devices, can fail it by chance (doc/failures.md, error amplifier core).
 
-The two start-up mismatch rows read "not measured" because 2 of their 270 runs (ss_cold,
-0 mA, samples 12 and 21) were still moving 3.9 us after EN, where the bench reads the
-final level. Over the other 268 runs the worst samples are:
+Both edges of each start-up mismatch run are judged against the output level at the end
+of the record, with the same load on. The worst samples of the 270 runs are:
 
 | Corner | Load | Worst settling | Worst peak | Runs over a limit |
 |---|---|---|---|---|
-| tt | 0, 1, 10 mA | 2.46, 2.49, 2.49 us | 1.81, 4.63, 3.57% | none |
-| ss_cold | 0, 1, 10 mA | 3.66, 3.14, 3.21 us | 7.97, 7.31, 5.95% | 23 of 88 |
-| ff_hot | 0, 1, 10 mA | 2.12, 2.18, 2.19 us | 2.80, 0.04, 0.04% | none |
+| tt | 0, 1, 10 mA | 2.46, 2.49, 2.48 us | 1.82, 4.63, 3.59% | none |
+| ss_cold | 0, 1, 10 mA | 3.92, 3.14, 3.21 us | 7.85, 7.30, 5.95% | 27 of 90 |
+| ff_hot | 0, 1, 10 mA | 2.11, 2.18, 2.19 us | 2.83, 0.06, 0.06% | none |
 
 | Row | Limit | tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
@@ -118,7 +120,7 @@ final level. Over the other 268 runs the worst samples are:
 | Supply rejection at 100 kHz, 10 mA load | at least 30 | 27.5 | 21.927 | dB | ss_cold | missed (stretch) |
 | Worst undershoot over the long duty-cycled burst record, Verilog-A model | at most 80 | not measured |  | mV |  | not measured (stretch) |
 | Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 56.05 | 56.053 | deg | tt | met on the schematic |
-| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.4649 | 1.4545 | us | ss_cold | missed |
+| Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.4649 | 1.4543 | us | ss_cold | missed |
 | Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | -160 | mV | ss_cold | missed on the schematic |
 | Verilog-A model against the transistors on load-step undershoot, same corner | at most 15 | not measured |  | % |  | not measured |
 | Input current with no load at 3.3 V, reference excluded, typical corner, 27 C | at most 60 | 60.62 | 60.62 | uA | tt | missed on the schematic |
@@ -129,13 +131,13 @@ final level. Over the other 268 runs the worst samples are:
 | Output overshoot after enable with the divider alone and at 10 mA | at most 5 | 0.0002049 | 3.0108 | % | ss_cold iload=0 | met on the schematic |
 | Output peak above final after EN low for 0.3, 1.5, 3, 6 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 1.245 | 1.9614 | % | ff_hot | met on the schematic |
 | Re-enable edge to within 2% of final output after EN low for 0.3, 1.5, 3, 6 and 20 us, 0, 1 and 10 mA, worst case | at most 3 | 2.396 | 2.3961 | us | tt | met on the schematic |
-| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 1.08 | 5.3293 | % | ff_hot | missed on the schematic |
+| Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 1.079 | 5.3293 | % | ff_hot | missed on the schematic |
 | Output peak above the settled no-load level after each 10 to 0 mA release with a 100 ns edge, worst release | at most 150 | 201.7 | 280.84 | mV | ss_cold | missed on the schematic |
-| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 0.001918 | 2.0451 | % | ss_cold | met on the schematic |
+| Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 0.001918 | 2.0463 | % | ss_cold | met on the schematic |
 | Output peak above the settled 1 mA level after the 10 to 1 mA release of the duty cycle | at most 150 | 118.8 | 186.2 | mV | ss_cold | missed on the schematic |
 | VG clamp acting with the divider alone: second peak of VG after a 0.2 uA step into VG, as a share of the first, worse edge | at most 20 | 0 | 0 | % | tt | met on the schematic |
-| Enable and re-enable to within 2% of final output at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 3 | not measured |  | us |  | not measured |
-| Output peak above final after enable and re-enable at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 5 | not measured |  | % |  | not measured |
+| Enable and re-enable to within 2% of final output at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 3 | 2.491 | 3.9177 | us | ss_cold iload=0 sample 21 | missed on the schematic |
+| Output peak above final after enable and re-enable at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 5 | 4.629 | 7.8455 | % | ss_cold iload=0 sample 13 | missed on the schematic |
 
 ![Layout of ddcc_core](doc/ddcc_core_layout.png)
 
