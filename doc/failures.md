@@ -128,8 +128,8 @@ mismatch samples against 9 mV, and its spread is 2.9 to 4.4 mV RMS per corner, s
 expected worst of 90 lies near the limit. Every change to the netlist redraws which
 extracted device takes which mismatch value: widening the Z push cascode xmpzc alone left
 the per-sample figures of main correlated by 0.10 with the old ones. The worst of 90 then
-moved between 8.14 mV (main) and 10.55 mV over the versions above, without a change of
-spread that the 30 samples per corner can resolve. Two parts of it can be designed out.
+moves by a few mV between versions whose spread the 30 samples per corner cannot tell
+apart. Two parts of it can be designed out.
 
 - Spread. `make offset-sensitivity CORNER=ff_hot` on the flipped-follower netlist gives
   3.67 mV in all, of which the XC sink reference takes 2.64 mV: the two PB units that feed
