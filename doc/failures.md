@@ -786,8 +786,9 @@ X, SINK and the clamp nodes saved) show what sets that time. Ready comes 0.7 us 
 and X stands 0.25 to 0.3 V below REF while the output ramps at 1.45 V/us. The output
 peaks at 1.90 V at 2.9 us, X turns to push, and the push copy drives SINK to 0.69 V, so the
 output sink pulls the output back through 1.8 V at 3.85 us. VG is still 0.35 V above its
-rest then, and SINK falls only at about 0.2 V/us, because the quarter pull copy gives about
-0.3 uA against the 400 um2 gate of the output sink. The output sags to 1.760 V at 4.4 us,
+rest then, and SINK falls only at about 0.2 V/us. Until 4.4 us X is at most about 20 mV
+below REF, so the quarter pull copy can give only about 0.3 uA (estimated from X, not
+read) against the 400 um2 gate of the output sink. The output sags to 1.760 V at 4.4 us,
 just outside the 2% band. The overshoot sets the peak row, and this late sink release turns
 it into the time row. Both sit in the output sink and its release, on which the
 release_overshoot and duty_release_peak rows also depend.
