@@ -74,6 +74,13 @@ def enable_peak_pct(t, v, start, end, level):
     return wave.peak_above(t, v, start, end, level) / level * 100
 
 
+def edge_figures(t, v, label, edge, end, level):
+    """Peak (%) and settling time (us) of one enable edge against its level, as labelled pairs."""
+    peak = enable_peak_pct(t, v, edge, end, level)
+    settle = wave.settling_time(t, v, edge, tol_pct=2.0, final=level, end=end)
+    return (label, peak), (label, settle * 1e6)
+
+
 # load step releases, each up to the step that follows it
 RELEASES = [(20e-6, 20.3e-6), (25e-6, 25.6e-6), (30e-6, 31.1e-6), (36e-6, 38.1e-6),
             (43e-6, 46.1e-6)]
@@ -117,9 +124,9 @@ def reenable(folder):
         for case, edge, end, settled in REENABLE_CASES:
             level = wave.regulated_level(t, vout, *settled, VOUT_TARGET, REGULATED_PCT)
             label = f"{case}_{load}"
-            peaks.append((label, enable_peak_pct(t, vout, edge, end, level)))
-            settle = wave.settling_time(t, vout, edge, tol_pct=2.0, final=level, end=end)
-            settles.append((label, settle * 1e6))
+            peak, settle = edge_figures(t, vout, label, edge, end, level)
+            peaks.append(peak)
+            settles.append(settle)
             edges.append((f"vout_at_{label}_v", float(np.interp(edge, t, vout))))
     return worst_and_cases(peaks, settles) + edges
 
@@ -174,9 +181,9 @@ def startup_mismatch(folder):
                                  drift_pct=MISMATCH_DRIFT_PCT)
     peaks, settles = [], []
     for case, edge, end in MISMATCH_EDGES:
-        peaks.append((case, enable_peak_pct(t, vout, edge, end, final)))
-        settle = wave.settling_time(t, vout, edge, tol_pct=2.0, final=final, end=end)
-        settles.append((case, settle * 1e6))
+        peak, settle = edge_figures(t, vout, case, edge, end, final)
+        peaks.append(peak)
+        settles.append(settle)
     return worst_and_cases(peaks, settles)
 
 
