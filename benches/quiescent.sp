@@ -28,10 +28,11 @@ meas tran iin_2v1 avg i(vin) from=40u to=45u
 meas tran iin_3v0 avg i(vin) from=55u to=60u
 meas tran iin_3v3 avg i(vin) from=70u to=75u
 meas tran vin_2v1 avg v(vin) from=40u to=45u
+meas tran vin_3v0 avg v(vin) from=55u to=60u
 meas tran vin_3v3 avg v(vin) from=70u to=75u
 
 * A supply that missed its level leaves the figures unjudged.
-if abs(vin_2v1 - 2.1) > 1e-6 or abs(vin_3v3 - 3.3) > 1e-6
+if abs(vin_2v1 - 2.1) > 1e-6 or abs(vin_3v0 - 3.0) > 1e-6 or abs(vin_3v3 - 3.3) > 1e-6
   echo "error: the supply steps did not reach their levels"
   quit
 end
