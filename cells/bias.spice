@@ -60,7 +60,7 @@ xmnc NC NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=14 ad=0.145 as=0.145 pd=
 * One folding unit as a diode with its own 100 kOhm, fed from NB, so the resistor drop is
 * the same on both sides of the mirror. The diode's own mismatch moves every folding unit
 * alike.
-xmfr PF PF SFR VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfr PF PF SFR VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding unit as a diode
 xrfr VIN SFR GND sky130_fd_pr__res_high_po w=0.69 l=190 $ 100 kOhm
 xmfn PF NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5 uA at the tail's density
 xpdpf PF ENA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -147,6 +147,13 @@ apart. Two parts of it can be designed out.
   45.71 deg against 45.66 deg. On main its sign-off read 10.04 mV at ff_hot over the 90
   samples, so it is not landed on its own either.
 
+  Larger devices for the XC sink reference alone were also read on the schematic at every
+  corner, nominal sample. Its two PB units at four times the area (w=20 l=10) put 8.9 to
+  10.0 mV of offset on the core, and with its two diodes also at four times the area
+  (w=84 l=5.6) the offset reached 16.4 to 18.0 mV, because the reference then no longer has
+  the geometry of the source and sink units whose ratio it sets. A smaller spread there
+  needs more units of the same geometry, and so more current.
+
 The same 90 runs with other fixed seeds (`signoff sim signoff/ddcc_core.toml core_offset
 --samples 30 --seed N`, N = 2 to 5, besides the sign-off's own seeds) show how much of the
 row is chance. The table gives the worst of each set of 90 and the pooled count over 9 mV.
