@@ -67,6 +67,13 @@ xmpuc X PC PX VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 p
 xmpdc X NC NX GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XC drain
 xmpd NX GN NS GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA, 50 um2
 xmln NS NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 uA clamp, short to keep NL light
+* GN clamp
+* A native diode from GN to the pull drain holds GN near the edge of the pull device's
+* triode region. Without it an empty output ramp winds GN 0.4 V and O 0.8 V past their
+* rest, and the X stage catches the output only after they slew back (8% overshoot at
+* fast, -40 C). In regulation GN sits 0.1 V or more below NX and the diode is off.
+xclgn GN GN NX GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the pull still reaches about 10 uA at ss_cold
+
 
 * Z push copy, k = 2, with the 10 uA XC source
 xmlpz PSZ PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58

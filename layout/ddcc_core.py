@@ -54,7 +54,7 @@ BANDS = [
     [("nmos", ["dummy", "xmy1", "xmy2", "xmy2", "xmy1", "dummy",
                "dummy", "xmy3", "xmx", "xmx", "xmy3", "dummy", "xmta", "xmtb", "xmfn", "xtrack"])],
     [("nmos", ["xpdb", "xswb", "xswr", "xmnr", "xmns", "xsws", "xswg", "xpdgn", "xnsk", "xbsk",
-               "dummy", "xmnz1", "xmpd", "xmnz2", "dummy", "xmpdc", "xmnzc", "xmln", "xmlnz", "xlnk"])],
+               "dummy", "xmnz1", "xmpd", "xmnz2", "dummy", "xmpdc", "xclgn", "xmnzc", "xmln", "xmlnz", "xlnk"])],
     [("nmos", ["dummy", "xmmdc", "xmmoc", "xmmoc", "xmmdc", "dummy",
                "dummy", "xmmd", "xmmo", "xmmo", "xmmd", "dummy", "xswd", "xswo", "xpddt", "xpdd"])],
 

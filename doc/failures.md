@@ -814,3 +814,56 @@ which would raise the ratio above 200; the sink currents themselves were not rea
 change was not kept. A fair test of the sink's speed needs a diode of the fingers' width,
 which changes the ratio or the SINK current, so it belongs with the sink's design as a
 whole.
+
+## Start-up at the crossings
+
+The startup bench was run at every crossing of tt, ss_cold and ff_hot transistors with
+-40, 27 and 85 C and 2.1 and 3.3 V, at 0, 1 and 10 mA (54 runs, `signoff sim
+signoff/shale_rail.toml startup --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --at
+vdd=2.1,3.3 --at iload=0,1m,10m`, core extracted). The what-if runs below reran the run
+decks of that sweep with a device added to or resized in the extracted core netlist, so
+their figures carry the drawn core's wiring but not the wiring of the change.
+
+**Overshoot at fast, -40 C.** The core as it stood overshot 8.00, 6.76 and 5.56% at 0, 1
+and 10 mA at fast, -40 C, 2.1 V, and 5.24% with the divider alone at 3.3 V. Read on the
+1 mA run at 2.1 V: ready comes 0.5 us after EN, pair A saturates, and the X pull device
+carries 18.3 uA with GN at 0.63 V against a rest of 0.21 V. It sits in triode under its
+cascode (NX 0.20 V, NS 0.07 V), so its current barely grows while GN keeps winding, and O
+stands at 1.64 to 1.72 V against a rest of 0.87 V. The output ramps at 2.8 V/us and FB
+crosses Y2S 1.34 us after EN, but the pull lets go only once O and GN have slewed back
+through about 0.4 V, and the output peaks 0.15 us later at 1.923 V. At ss_cold the pull
+carries less and the ramp runs at about 1.6 V/us, so the same delay costs 2%.
+
+The fix is a native diode from GN to NX (xclgn). It holds GN near the edge of the pull
+device's triode region, so the wind-up is gone and the pull lets go as soon as pair A
+does. Its strength sets how much pull current the ramp keeps at the slow corners. The
+clamp was tried at four strengths on the 54 crossings (what-if runs):
+
+| Clamp (W/L, um) | Worst overshoot | ss_cold, -40 C, 2.1 V, 10 mA |
+|---|---|---|
+| none | 8.00% (fast, -40 C, 2.1 V, 0 mA) | 2.20 us |
+| 2/1 | 0.05% | 3.16 us |
+| 1/4 | 1.42% | 2.84 us |
+| 1/10 | 3.19% (fast, -40 C, 3.3 V, 0 mA) | 2.64 us |
+
+A limit on the X pull current itself was tried with the 1/4 clamp, by narrowing the pull
+limiters xmln and xmlnz so that they limit at about 12 or 18 uA. The worst overshoot fell
+to 1.08 and 1.15%, but ss_cold at -40 C and 2.1 V took 3.46 us at 12 uA, because the
+beta-multiplier current that sets the limit is lowest there. It was not kept.
+
+The 1/4 clamp is landed. On the redrawn core the 54 crossings read at most 1.47%
+overshoot (fast, -40 C, 3.3 V, 0 mA), and fast, -40 C, 2.1 V reads 2.10, 1.61 and 1.68 us
+at 0, 1 and 10 mA. The slowest crossings did not move (3.18 us at slow, 85 C, 3.3 V),
+and ss_cold at -40 C and 2.1 V slowed from 2.20 to 2.84 us at 10 mA. core_offset read
+8.71 mV on the redrawn core (`signoff run signoff/ddcc_core.toml`, DRC and LVS clean).
+In the whole sign-off run of this core the supply-ramp peak fell from 5.33 to 4.74%, the
+start-up over mismatch from 3.92 us and 7.85% to 3.47 us and 4.78%, and the nominal
+start-up at ss_cold from 2.34 to 2.80 us at 1 mA. Two ss_cold runs over mismatch gave no
+value: without the overshoot the ss_cold output approaches from below, and in sample 25
+the re-enable was still creeping up by 9 mV in the last microsecond of the record. The
+planted ready-gate fault no longer moved the start-up overshoot (0.13% at ss_cold with
+the fault in place), because the start no longer depends on the pull paths being up at
+ready. The same fault still took the re-enable from a charged output to 5.64% at ss_cold
+and the supply-ramp peak to 6.93%, so its entry now names the re-enable peak, and a
+second planted fault wires the clamp's gate to NX, which takes the fast, -40 C, 2.1 V
+start-up back to 7.54% overshoot with the divider alone.
