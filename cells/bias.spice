@@ -49,12 +49,14 @@ xmpc PC PC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58
 xmnpc PC NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS cascode bias
-xmpnc NC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* A long diode lifts NC, by 0.24 V at these 28 squares against a 1/5 diode, in regulation at
-* ss_cold. While an empty output ramps, the X pull device then stays out of triode below
-* its cascode, so GN winds up less and the X stage turns round sooner when the output
-* arrives. At 32 squares ngspice found no operating point for the x_loop bench at tt.
-xmnc NC NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 28 sq
+xmpnc NC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two PB units
+* A long diode lifts NC, by 0.24 V at 28 squares a unit against a 1/5 diode, in regulation at
+* ss_cold, so the X pull device keeps out of triode below its cascode while an empty output
+* ramps. At 32 squares ngspice found no operating point for the x_loop bench at tt.
+* NC lands up to 0.4 V high at ready when VIN is 3.3 V, and XC follows it down through the
+* first microseconds of regulation, a drift the loop has to make up through Cc. Two units
+* double the diode's gm, so NC gets there in about half the time.
+xmnc NC NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units of 28 sq
 
 * folding-source gate line PF
 * One folding unit as a diode with its own 100 kOhm, fed from NB, so the resistor drop is

@@ -12,11 +12,11 @@ xmtb TB NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.5
 
 * soft-start reference on Y2
 * X follows FB - Y2 + REF, so the loop regulates FB to Y2S. Until ready Y2S sits halfway
-* between FB and REF, and from ready it settles onto REF with 0.4 us. A charged output
+* between FB and REF, and from ready it settles onto REF with 0.3 us. A charged output
 * sees no step, and an empty one starts with half the error, so VG leaves VIN at once and
 * the last half of the rise follows the soft-start. No DC current flows once settled.
 xrss REF Y2S GND sky130_fd_pr__res_high_po w=0.35 l=430 $ 400 kOhm
-xcss Y2S REF sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to REF, so Y2 and Y3 see the same REF above the soft-start pole
+xcss Y2S REF sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.75 pF to REF, so Y2 and Y3 see the same REF above the soft-start pole
 xrtrack Y2S TRK GND sky130_fd_pr__res_high_po w=0.35 l=430 $ as xrss
 xtrack TRK RDN FB GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -74,7 +74,6 @@ xmln NS NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 
 * fast, -40 C). In regulation GN sits 0.1 V or more below NX and the diode is off.
 xclgn GN GN NX GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the pull still reaches about 10 uA at ss_cold
 
-
 * Z push copy, k = 2, with the 10 uA XC source
 xmlpz PSZ PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmpz1 ZP O PSZ VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -96,17 +95,17 @@ xmpzc Z PC ZP VIN sky130_fd_pr__pfet_g5v0d10v5 w=70 l=5 ad=20.3 as=20.3 pd=140.5
 xmnz1 XC GN NSZ GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnz2 XC GN NSZ GND sky130_fd_pr__nfet_05v0_nvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmlnz NSZ NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmsx1 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 11 units, as ZP, no wider because XC drain area deepens the undershoot
-xmsx2 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx3 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx4 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx5 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx6 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx7 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx8 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx9 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx10 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmsx11 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmsx1 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 11 units, as ZP, long for strong inversion
+xmsx2 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx3 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx4 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx5 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx6 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx7 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx8 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx9 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx10 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsx11 XC GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * XC movement must not drag the cascode gate, or the Cc path loses its gain
 xcnc NC GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xmnzc Z NC XC GND sky130_fd_pr__nfet_g5v0d10v5 w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
@@ -114,13 +113,17 @@ xmnzc Z NC XC GND sky130_fd_pr__nfet_g5v0d10v5 w=140 l=1 ad=40.6 as=40.6 pd=280.
 * XC sink reference, two source units copied down
 * The sink takes its gate from copies of source units, so source and sink share a ratio
 * and differ by mismatch only. Two units average the reference pair's mismatch, which
-* lands on the whole 16 uA. Both cascodes keep the unit drains at the ZP and XC levels.
+* lands on the whole 16 uA. The NMOS units are long so that they run in strong inversion,
+* where a threshold error moves their current about half as much as at w=42 l=2.8 in the
+* same area. The PMOS reference cascode runs at the density of xmpzc, so CR stands where
+* ZP does. At twice that width the core read 2.6 mV of offset at ff_hot with no load,
+* against 1.6 mV.
 xmsra CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsrb CR PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsrcc GR PC CR VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmsrcc GR PC CR VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.45 uA a square, as xmpzc
 xmnrc GR NC DR GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmnrua DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmnrub DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2.8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmnrua DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnrub DR GR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * output sink drive, push minus pull minus a band
 * SINK sources a quarter of the X push current less a quarter of the pull current and a

@@ -867,3 +867,62 @@ ready. The same fault still took the re-enable from a charged output to 5.64% at
 and the supply-ramp peak to 6.93%, so its entry now names the re-enable peak, and a
 second planted fault wires the clamp's gate to NX, which takes the fast, -40 C, 2.1 V
 start-up back to 7.54% overshoot with the divider alone.
+
+**Slow start at slow, 85 C.** With the clamp in place the slowest crossings were slow
+transistors at 85 C: 2.94, 3.01 and 3.08 us at 0, 1 and 10 mA at 2.1 V and 3.13, 3.18
+and 3.16 us at 3.3 V, and the re-enable bench read 3.03 and 3.08 us there (`signoff sim
+signoff/shale_rail.toml reenable --corner ss_cold --at temp=85 --at vdd=2.1,3.3`). The
+output does not overshoot. It creeps in from below after the ramp. Read on the 1 mA run
+at 3.3 V: Y2S is within 2 mV of REF 2.8 us after EN, yet FB still trails it by 13 to
+19 mV. At 3.3 V ready comes 0.26 us after EN, while the multiplier is still coming back
+from its kick (PB 0.17 V below its final level), so the boosted NC lands 0.4 V high
+(1.83 V against 1.42 V) and its one diode unit takes about 3 us to bring it down. XC
+follows NC down at about 0.05 V/us, and Cc takes half of the current that the loop
+sends to raise the output to follow XC instead. The soft-start's own time constant,
+about 0.6 us at slow, 85 C, adds the rest. Holding NC at its final level by a source in
+the deck removed the drift of XC but started the ramp later, so the high NC also speeds
+the ramp.
+
+Attempts, each run on the 54 crossings with the 1/4 clamp unless noted (what-if runs):
+
+| Change | Slowest crossing | Worst overshoot |
+|---|---|---|
+| none (clamp alone) | 3.18 us | 1.42% |
+| soft-start capacitor 1 to 0.75 pF | 2.77 us | 4.33% (fast, -40 C, 3.3 V, 0 mA) |
+| soft-start capacitor 1 to 0.6 pF | 2.52 us | 5.85% |
+| NC diode and its source at two units, no clamp, 1 mA at 27 and 85 C | 3.01 us | |
+| both, 0.75 pF | 2.69 us | 3.53% |
+| 0.75 pF and the X pull limiters at 18 uA | 2.87 us | 3.12% |
+| 0.75 pF, the 18 uA limiters and the VG pull-down after ready doubled | 3.10 us | 3.30% |
+
+The faster soft-start trades the tail for overshoot with no load at the fast corners,
+where the stop at the top of the ramp is a small load release that the push side
+catches late. The doubled NC diode halves the time that NC takes to land, so XC drifts
+less and the ramp at 3.3 V is a little slower. The limiters cost ss_cold at -40 C, where
+their beta-multiplier current is lowest (3.00 us at 10 mA on a redrawn core with both
+changes), and were not kept, nor was the doubled pull-down. The landed change is the
+0.75 pF soft-start capacitor and the two-unit NC diode. On the redrawn core the 54
+crossings settle within 2.62 us and overshoot at most 4.13% (fast, 27 C, 2.1 V, no load),
+and the re-enable at slow, 85 C reads 2.62 and 2.50 us at 2.1 and 3.3 V.
+
+**The core offset on the redrawn core.** The first redraw with these changes read
+core_offset 10.84 mV at ff_hot sample 30 against 9 mV, and 8 of the 450 samples of five
+seed sets were over 9 mV (`signoff sim signoff/ddcc_core.toml core_offset --samples 30
+--seed N`, N = 2 to 5, beside the sign-off's own seeds). `make offset-sensitivity
+CORNER=ff_hot` put 3.45 mV RMS on the core, 1.92 mV of it from the PMOS units of the XC
+sink reference and 1.78 mV from its NMOS diodes. Those diodes and the eleven sink units
+ran at w=42 l=2.8, in weak inversion at 1.45 uA, where a threshold error moves the
+current most. At w=12 l=10, the same area in strong inversion, the NMOS share fell to
+0.90 mV and the total to 2.97 mV. The ff_hot mean with no load was still 2.59 mV on the
+schematic, because the Z push cascode xmpzc is in triode there and the source units see
+less drain voltage than their reference. Two ways to match them were run:
+
+| Change (with the strong-inversion sink) | Nominal offset, ff_hot, no load | Worst of 90, five seed sets | Over 9 mV | Undershoot, schematic, tt / ff_hot |
+|---|---|---|---|---|
+| none | 2.59 mV | 9.28, 9.56, 10.91, 10.13, 10.80 mV | 8 of 450 | 140.2 / 160.1 mV |
+| xmpzc at w=140 | 0.72 mV | 7.26, 8.79, 8.71, 10.83, 6.18 mV | 1 of 450 | 151.8 / 169.5 mV |
+| reference cascode xmsrcc at w=10, the density of xmpzc | 1.64 mV | 6.56, 8.63, 6.36, 7.18, 8.01 mV | none of 450 | not changed |
+
+The wider xmpzc puts more capacitance on VG and costs about 10 mV of undershoot, so the
+narrower reference cascode is landed with the strong-inversion sink. The sink units are
+longer, so the core grew from 244.6 by 393.7 um to 311.3 by 393.7 um.
