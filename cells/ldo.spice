@@ -17,7 +17,7 @@ xen VIN GND EN ENB VG REPL VOUT IBLIM RDY SINK enable
 xcc XC VOUT sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5 $ 15 pF
 
 * direct path keeps the local loop first order at its crossing
-xcd VG VOUT sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF
+xcd VG VOUT sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9 $ 1.8 pF
 
 * estimated wiring
 cwire_vg VG GND 0.3p

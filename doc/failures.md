@@ -926,3 +926,26 @@ less drain voltage than their reference. Two ways to match them were run:
 The wider xmpzc puts more capacitance on VG and costs about 10 mV of undershoot, so the
 narrower reference cascode is landed with the strong-inversion sink. The sink units are
 longer, so the core grew from 244.6 by 393.7 um to 311.3 by 393.7 um.
+
+**Phase margin between the loop bench's loads.** The loop bench (Tian's method at the cut
+between the core's Z output and VG, Cd on the VG side, and at FB) read 44.05, 44.03 and
+44.24 deg at 0.4, 0.5 and 0.6 mA at slow, 85 C, 3.3 V on the core of the start-up repair
+above, with the VG-cut crossing at 10.7 to 12.4 MHz. The FB cut keeps 84.8 to 84.9 deg at
+0.34 MHz there, so the shortfall is in the fast local loop through Cc, XC and VG, which
+crosses where the output pole sits at these loads. Cd (VOUT to VG) passes the output
+straight to the gate and keeps that loop first order at its crossing. One lever was
+moved, at three values (`signoff sim signoff/shale_rail.toml loop --corner ss_cold --at
+temp=85 --at vdd=3.3` and `load_step` at the three corners, extracted core):
+
+| Cd | Smallest margin, slow, 85 C, 3.3 V, 0.3 to 1 mA | Undershoot, tt / ss_cold / ff_hot | Release, ss_cold |
+|---|---|---|---|
+| 1.5 pF | 44.03 deg (0.5 mA) | 142.9 / 130.0 / 162.9 mV | 282.6 mV |
+| 1.8 pF | 47.76 deg (0.4 mA) | 147.7 / 137.8 / 167.4 mV | 287.2 mV |
+| 2.1 pF | 51.35 deg (0.4 mA) | 152.1 / 145.2 / 171.3 mV | 290.3 mV |
+
+Each step of Cd buys about 3.5 deg and costs about 4 mV of undershoot, because the gate
+carries more capacitance for the step to move. 1.8 pF is landed. Over tt, ss_cold and
+ff_hot transistors at -40, 27 and 85 C and 2.1 and 3.3 V at 0.1, 0.3, 0.5, 1 and 10 mA,
+the smallest VG-cut margin is then 47.88 deg (slow, 85 C, 3.3 V, 0.5 mA). At -40 C and
+3.3 V, 5 of those 90 points were not measured: the loop bench's operating point needed
+gmin stepping despite the settled nodesets, and the bench fails such a run by design.
