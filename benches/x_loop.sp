@@ -25,7 +25,7 @@ lzbias zbias z 1e9
 * Z and XC loads of the top level: pass gate, Cd, Cc and the estimated VG wiring
 vout vout 0 1.8
 xpass vin z vout vout pass_array
-xcd z vout sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xcd z vout sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
 xcc xc vout sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 cwire_z z 0 0.3p
 

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before transistor work: the first review of the
 requirements and the plan, and a second review of the fixed plan. Neither review ran
 a simulation. The tables keep each finding with the run that covers it. The figures in every table are
-from the clean-clone CI run of commit 6fedb20, with the core extracted, unless another
-run is named.
+from the ``signoff run`` of the netlists of commit 6fedda1, with the core extracted, unless another run is
+named.
 
 First review
 ------------
@@ -27,16 +27,16 @@ First review
      - critical
      - Cc runs from VOUT into XC, the source of the Z pull-copy cascode.
      - loop (phase_margin, both cuts), startup, load_step. Smallest margin
-       45.66 deg (tt, 0.3 mA); start-up at 1 mA 2.45 us at tt (2.34 us ss_cold, 2.11 us
+       48.43 deg (tt, 0.4 mA); start-up at 1 mA 1.53 us at tt (2.56 us ss_cold, 1.87 us
        ff_hot).
    * - 2
      - Loop measured at the wrong node, fast local loop
      - Breaking at FB leaves the local VOUT, Cc, XC, VG loop closed and unseen.
      - major
      - Tian's method at VG and at FB, smallest margin over every crossing; NC bypass,
-       16 uA XC bias and a 1.5 pF VOUT-to-VG capacitor keep the local loop at 45 degrees.
-     - loop at every load and corner, VG cut: smallest 45.66 deg (tt, 0.3 mA), 45.78 deg
-       at ss_cold and 46.00 deg at ff_hot.
+       16 uA XC bias and a 1.8 pF VOUT-to-VG capacitor keep the local loop at 45 degrees.
+     - loop at every load and corner, VG cut: smallest 48.43 deg (tt, 0.4 mA), 50.10 deg
+       at ss_cold and 48.79 deg at ff_hot; 47.76 deg at slow, 85 C, 3.3 V.
    * - 3
      - Input-pair stack breaks the headroom rule
      - ss, -40 C, 2.1 V: a PMOS mirror diode above a native pair needs 2.02 V.
@@ -44,46 +44,47 @@ First review
      - Native pairs fold into PMOS sources and a native low-side mirror.
      - headroom (amp_headroom) at ss_cold: -160 mV since its branch check was mended (the
        folding cascode currents drift below 90% at 2.26 V), listed in signoff/pending;
-       dropout 137.2 mV at 10 mA, ss_cold.
+       dropout 140.7 mV at 10 mA, ss_cold.
    * - 4
      - Core offset budget leaves out two terms
      - Loads and the X stage against its Z copies add 17 and 28.6 mV um.
      - major
      - 50 um2 per matched device, loads in strong inversion, low X-stage current.
-     - vout_accuracy_mismatch (30 samples): 1.48% at ff_hot, 3.3 V, sample 18, met;
-       core_offset 8.14 mV at worst (ff_hot sample 8) against 9 mV.
+     - vout_accuracy_mismatch (30 samples): 0.95% at ff_hot, 3.3 V, sample 15, met;
+       core_offset 6.56 mV at worst (ss_cold sample 20) against 9 mV.
    * - 5
      - No-load margin too thin
      - ff_hot with the divider alone: output pole near the unity-gain frequency.
      - major
      - Cc of 15 pF; the 0 mA margin is printed by the loop bench.
-     - loop, phase_margin_0ma_deg: 56.49 deg (ss_cold), 56.80 deg (tt), 62.15 deg (ff_hot).
+     - loop, phase_margin_0ma_deg: 56.74 deg (ss_cold), 56.97 deg (tt), 62.11 deg (ff_hot).
    * - 6
      - Undershoot budget does not add up
      - tt, 0 to 10 mA in 100 ns: the gate must move about 0.55 V.
      - major
-     - Cc/Cg raised (15 pF against a 1.2 mm pass device of about 1.6 pF and Cd of 1.5 pF).
-     - load_step, undershoot: 142.8 mV at tt, 129.3 at ss_cold, 161.7 at ff_hot (missed,
+     - Cc/Cg raised (15 pF against a 1.2 mm pass device of about 1.6 pF and Cd of 1.8 pF).
+     - load_step, undershoot: 147.6 mV at tt, 137.8 at ss_cold, 167.4 at ff_hot (missed,
        listed in signoff/pending).
    * - 7
      - Line and load error exceed their budget
      - VG tracks VIN, so line change lands on uncascoded Z copies.
      - major
      - X push and both Z copies cascoded.
-     - line_load at 2.1 and 3.3 V: worst 0.33% (ff_hot, 3.3 V); line and load regulation printed.
+     - line_load at 2.1 and 3.3 V: worst 0.21% (ff_hot, 3.3 V); line and load regulation printed.
    * - 8
      - Power-down leaves gates floating
      - EN low, 3.3 V, ff, 85 C: an undriven push gate feeds X, RGM and REF.
      - major
      - ENB drives every gate to its rail and opens the native sources.
-     - power_down at ff_hot: 0.042 uA.
+     - power_down at ff_hot: 0.046 uA.
    * - 9
      - Enable disturbs the shared reference
      - Every enable: X driven low pulls 40 uA through the 2 kOhm reference source.
      - minor
      - X clamped within 0.4 V of REF by push and pull current limiters.
-     - startup prints ref_sag_mv: 38.3 mV at tt (25.5 ss_cold, 28.4 ff_hot), inside the
-       40 mV that 20 uA through 2 kOhm allows.
+     - startup prints ref_sag_mv: 35.9 mV at tt (21.1 ss_cold, 27.3 ff_hot). The current
+       out of REF peaks at 21.8 uA while the output ramps (fast, 27 C, 3.3 V, startup at
+       the crossings), above the planned 20 uA, and stays under 5 uA in load steps.
 
 Second review
 -------------
@@ -100,13 +101,13 @@ Second review
    * - 1
      - The XC pole near gm/Cc leaves the local loop short of margin under load.
      - held: 27.5 degrees at 3 mA, tt, with Cc alone.
-     - 1.5 pF from VOUT to VG, NC bypass and 16 uA XC bias (see doc/failures.md).
-     - loop, VG cut: smallest 45.66 deg (tt, 0.3 mA).
+     - 1.8 pF from VOUT to VG, NC bypass and 16 uA XC bias (see doc/failures.md).
+     - loop, VG cut: smallest 47.76 deg (slow, 85 C, 3.3 V, 0.4 mA).
    * - 2
      - A break at VG alone cannot see the regulation loop's own margin.
      - held as a gap in the bench.
      - The loop bench also cuts at FB with Cc closed; phase_margin is the smaller.
-     - loop, FB cut: smallest 80.48 deg (ff_hot, 0.1 mA).
+     - loop, FB cut: smallest 80.30 deg (ff_hot, 0.1 mA).
    * - 3
      - A second load step soon after a release can exceed the undershoot limit.
      - held: 266 mV at tt before the VG clamp.
@@ -114,8 +115,8 @@ Second review
        at which the pass carries about 1.5 uA, and a comparator with VG on a gate sinks
        current from VG above that level.
      - load_step repeats the step 0.2, 0.5, 1, 2 and 3 us after each release and
-       reports the worst: worst repeated step 138.2 mV at tt, 126.8 at ss_cold,
-       160.7 at ff_hot; the first step is the worst at every corner.
+       reports the worst: worst repeated step 143.1 mV at tt, 135.2 at ss_cold,
+       166.5 at ff_hot; the first step is the worst at every corner.
    * - 4
      - Signed error figures with only an upper limit let large negative errors pass.
      - held for the plan's wording.
@@ -128,7 +129,7 @@ Second review
      - held.
      - The inrush bench overloads VOUT held at 0, 0.6, 1.2 and 1.7 V; project rows
        hold the limit between 20 and 60 mA and its ripple under 5%.
-     - inrush: limited current 24.5 mA (tt) to 54.4 mA (ff_hot), ripple at most 1.11%.
+     - inrush: limited current 24.4 mA (tt) to 54.4 mA (ff_hot), ripple at most 0.20%.
    * - 6
      - Judging headroom by offset alone misses a collapsing bias stack.
      - partly held.
@@ -142,7 +143,7 @@ Second review
 Review of the first built regulator
 -----------------------------------
 
-Figures are from the clean-clone CI run of commit 6fedb20 (core extracted) unless a
+Figures are from the ``signoff run`` of the netlists of commit 6fedda1 (core extracted) unless a
 ``signoff sim ... --schematic`` run is named.
 
 .. list-table::
@@ -159,29 +160,28 @@ Figures are from the clean-clone CI run of commit 6fedb20 (core extracted) unles
      - critical
      - VG held at VIN until the core's ready signal; bias lines boosted to their own
        levels until ready; soft-start on Y2 from halfway between FB and REF; output sink.
-     - reenable (EN low 0.3, 1.5, 3, 6 and 20 us, 0, 1 and 10 mA): peak 1.96% at ff_hot
-       (1.88% ss_cold, 1.25% tt), back within 2% in 2.40 us at worst, met. The kick clamp and the
+     - reenable (EN low 0.3, 1.5, 3, 6 and 20 us, 0, 1 and 10 mA): peak 1.70% at tt
+       (0.85% ss_cold, 0.01% ff_hot), back within 2% in 2.58 us at worst, met. The kick clamp and the
        raised NC level fixed the last 7.4% (doc/failures.md).
    * - 11
      - Enabling into the divider alone overshot 32% at ff_hot, VG rang under the clamp.
      - critical
      - The same sequence; the clamp is off until release and sinks 3 uA at most, its
        sink at its diode's length.
-     - startup at 0 and 10 mA: 3.0% at ss_cold with the divider alone, 2.53 us, met;
-       ff_hot and tt below 0.001%. clamp_stability (0.2 uA step into VG while the clamp holds it): second
+     - startup at 0 and 10 mA: 2.53% at tt with the divider alone, 2.65 us at ss_cold
+       with 10 mA, met; ss_cold and ff_hot below 0.01%. clamp_stability (0.2 uA step into VG while the clamp holds it): second
        peak 0% at every corner, extracted core (``signoff sim``).
    * - 12
      - A supply ramp with EN tied high overshot 10 to 12% at ss_cold.
      - major
      - Ready gating and the output sink.
-     - supply_ramp (1 and 10 us, 0, 1 and 10 mA): 5.33% at ff_hot with 10 mA on the
-       10 us ramp, missed and listed (2.09% ss_cold); the loop winds VG down in dropout
-       (doc/failures.md).
+     - supply_ramp (1 and 10 us, 0, 1 and 10 mA): 3.34% at ff_hot (1.16% tt, 0.01%
+       ss_cold), met since the GN clamp (doc/failures.md, start-up at the crossings).
    * - 13
      - A 10 to 0 mA release overshot 267 mV at ss_cold and nothing pulled VOUT down.
      - major
      - Output sink, 200 times the X push current beyond a 1.5% band; project row.
-     - load_step release: 280.8 mV at ss_cold, 201.7 mV at tt, missed and listed after
+     - load_step release: 287.2 mV at ss_cold, 211.4 mV at tt, missed and listed after
        three attempts; the sink shortens the recovery but acts after the peak
        (doc/failures.md).
    * - 14
@@ -189,9 +189,9 @@ Figures are from the clean-clone CI run of commit 6fedb20 (core extracted) unles
      - major
      - Designed sequence: kick through a resistor, boosted lines, integrating ready,
        soft-start, 10 uA VG pull-down while VOUT is low.
-     - startup at 1 mA: 2.34 us and 2.1% at ss_cold (2.45 us tt, 2.11 us ff_hot), met,
-       after the kick clamp and the raised NC level. bias_start, now timed from the start
-       of the 1 us supply ramp, reads 1.45 us at ss_cold (schematic parts), missed and
+     - startup at 1 mA: 2.56 us at ss_cold (1.53 us and 1.15% at tt, 1.87 us ff_hot),
+       met. bias_start, now timed from the start
+       of the 1 us supply ramp, reads 1.42 us at ss_cold (schematic parts), missed and
        listed; the fast-start release at ready sets it (doc/failures.md).
    * - 15
      - Benches started from the easy state and x_loop and headroom had the wrong loads.
@@ -199,13 +199,13 @@ Figures are from the clean-clone CI run of commit 6fedb20 (core extracted) unles
      - New reenable and supply_ramp benches, startup at 0 and 10 mA, release and duty
        cycle peaks; x_loop loads Z with the pass array, Cd and Cc; headroom holds Z at the
        10 mA gate level.
-     - x_loop 56.1 deg at tt (63.5 ss_cold, 65.7 ff_hot); headroom -160 mV at ss_cold
+     - x_loop 56.1 deg at tt (63.5 ss_cold, 65.5 ff_hot); headroom -160 mV at ss_cold
        once its branch check was mended, listed.
 
 Review of the drawn regulator
 -----------------------------
 
-Figures are from the clean-clone CI run of commit 6fedb20 (core extracted) unless another
+Figures are from the ``signoff run`` of the netlists of commit 6fedda1 (core extracted) unless another
 run is named.
 
 .. list-table::
@@ -224,7 +224,8 @@ run is named.
      - Worked in a later round on the three routes measured in the review (hold XC
        still, more pass idle current where VG travels furthest, current gain in the Cc
        path); nothing changed here.
-     - load_step at every corner on the extracted core: 161.69 mV at ff_hot (142.79 tt, 129.29 ss_cold). Listed in signoff/pending.
+     - load_step at every corner on the extracted core: 167.36 mV at ff_hot (147.65 tt,
+       137.76 ss_cold), 4.5 mV of it from the 1.8 pF Cd. Listed in signoff/pending.
    * - 17
      - The quiescent current follows VIN and passes 60 uA at 3.3 V (60.62 uA, tt).
      - major
@@ -232,13 +233,14 @@ run is named.
        58.43 uA) lost met rows, the ss_cold start-up or core_offset over its 90 samples,
        and none is landed (doc/failures.md, error amplifier core).
      - quiescent prints the current at 2.1, 3.0 and 3.3 V, and the project row
-       quiescent_3v3 holds the 3.3 V figure: 52.11, 58.51 and 60.62 uA at 2.1, 3.0 and 3.3 V, tt. Listed in signoff/pending.
+       quiescent_3v3 holds the 3.3 V figure: 52.31, 58.73 and 60.86 uA at 2.1, 3.0 and
+       3.3 V, tt. Listed in signoff/pending.
    * - 18
      - The duty cycle's half-charge re-enable started from an empty output.
      - minor
      - The load returns 1 us after EN, after ready, and the bench prints the output at
        the re-enable edge and fails outside 10 to 90% of 1.8 V.
-     - duty_cycle, vout_at_reenable_v: 0.866 V at tt, 1.063 V at ss_cold, 0.717 V at ff_hot.
+     - duty_cycle, vout_at_reenable_v: 0.867 V at tt, 1.066 V at ss_cold, 0.716 V at ff_hot.
    * - 19
      - The phase-margin measure passed a sign-flipped (regenerative) loop at 258.95 deg.
      - minor
@@ -246,13 +248,17 @@ run is named.
        between -135 and +45 degrees; the loop, psrr and x_loop benches fail unless their
        operating point regulates (output within 2% of 1.8 V, ready high).
      - tests/test_loop.py (test_regenerative_loop_fails); loop and psrr run from
-       nodesets of their own settled start-up, so every op converges directly: smallest margin 45.66 deg (tt, 0.3 mA), 45.78 deg at ss_cold and 46.00 deg at ff_hot.
+       nodesets of their own settled start-up, so every op converges directly: smallest
+       margin 48.43 deg (tt, 0.4 mA), 50.10 deg at ss_cold and 48.79 deg at ff_hot.
    * - 20
      - core_offset held Z at 1.5 V, a gate level the regulator never has.
      - minor
      - Z is held at the no-load and then the full-load gate level of each corner, and
        the larger offset is the figure.
-     - core_offset over 30 samples at each corner: worst 8.14 mV (ff_hot sample 8), 7.05 mV at tt and 6.08 mV at ss_cold; RMS 3.26, 2.89 and 4.43 mV, the ff_hot figure carrying about 2 mV of systematic offset at the no-load level.
+     - core_offset over 30 samples at each corner: worst 6.56 mV (ss_cold sample 20),
+       6.18 mV at tt and 5.80 mV at ff_hot; RMS 2.58, 2.55 and 3.26 mV at tt, ss_cold
+       and ff_hot, the ff_hot no-load level carrying about 1.6 mV of systematic offset
+       (schematic).
    * - 21
      - A start-up that never happens read settle_us = 0 and passed the start-up row.
      - minor
@@ -268,4 +274,39 @@ run is named.
        re-enable at 0, 1 and 10 mA over 30 samples at every corner. Two rounds of a
        linear soft-start met tt and ff_hot but are not landed (doc/failures.md, start-up
        under mismatch).
-     - startup_mismatch, both edges judged against the level at the end of the record: 3.92 us and 7.85% at ss_cold (27 of 90 runs over a limit), 2.49 us and 4.63% at tt, 2.19 us and 2.83% at ff_hot. Listed in signoff/pending.
+     - startup_mismatch, both edges judged against the level at the end of the record:
+       3.48 us and 1.67% at ss_cold (8 of 89 runs over, one run without a value), 2.28 us
+       and 6.90% at tt (sample 10 at each load), 2.09 us and 0.02% at ff_hot. Listed in
+       signoff/pending.
+
+Review at the crossings
+-----------------------
+
+The startup, reenable and loop benches were run at crossings of process, supply,
+temperature and load that the sign-off corners do not reach. Figures are from the same
+run as above unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure now
+   * - 23
+     - Start-up overshot 6.76% at fast, -40 C, 2.1 V, 1 mA.
+     - major
+     - GN clamp (xclgn) stops the X stage winding up during the ramp.
+     - startup_overshoot_fast_cold: 3.25% (3.3 V, 0 mA).
+   * - 24
+     - Start-up took 3.08 us at slow, 85 C, 2.1 V, 10 mA.
+     - minor
+     - Two-unit NC diode, 0.75 pF soft-start capacitor.
+     - startup_time_slow_hot 2.65 us; reenable_time_slow_hot 2.64 us.
+   * - 25
+     - Phase margin 44.6 deg at slow, 85 C, 3.3 V, 0.4 to 0.6 mA.
+     - minor
+     - Cd from 1.5 to 1.8 pF.
+     - phase_margin_slow_hot 47.76 deg; phase_margin_mid_loads 48.43 deg.
