@@ -55,7 +55,8 @@ xmpnc NC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.5
 * ramps. At 32 squares ngspice found no operating point for the x_loop bench at tt.
 * NC lands up to 0.4 V high at ready when VIN is 3.3 V, and XC follows it down through the
 * first microseconds of regulation, a drift the loop has to make up through Cc. Two units
-* double the diode's gm, so NC gets there in about half the time.
+* double the diode's gm: at slow, 85 C, 3.3 V NC then covers 62% of its way down in the
+* first microsecond after ready, against 45% with one unit.
 xmnc NC NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units of 28 sq
 
 * folding-source gate line PF

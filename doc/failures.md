@@ -896,14 +896,15 @@ Attempts, each run on the 54 crossings with the 1/4 clamp unless noted (what-if 
 | 0.75 pF, the 18 uA limiters and the VG pull-down after ready doubled | 3.10 us | 3.30% |
 
 The faster soft-start trades the tail for overshoot with no load at the fast corners,
-where the stop at the top of the ramp is a small load release that the push side
-catches late. The doubled NC diode halves the time that NC takes to land, so XC drifts
-less and the ramp at 3.3 V is a little slower. The limiters cost ss_cold at -40 C, where
-their beta-multiplier current is lowest (3.00 us at 10 mA on a redrawn core with both
+where the stop at the top of the ramp is a small load release that the push side catches
+late. On the landed core NC covers 62% of its way down in the first microsecond after
+ready at slow, 85 C, 3.3 V, against 45% with one unit, so XC drifts less and the ramp at
+3.3 V is a little slower. The limiters cost ss_cold at -40 C, where their
+beta-multiplier current is lowest (3.00 us at 10 mA on a redrawn core with both
 changes), and were not kept, nor was the doubled pull-down. The landed change is the
 0.75 pF soft-start capacitor and the two-unit NC diode. On the redrawn core the 54
-crossings settle within 2.62 us and overshoot at most 4.13% (fast, 27 C, 2.1 V, no load),
-and the re-enable at slow, 85 C reads 2.62 and 2.50 us at 2.1 and 3.3 V.
+crossings settle within 2.62 us and overshoot at most 4.13% (fast, 27 C, 2.1 V, no
+load), and the re-enable at slow, 85 C reads 2.62 and 2.50 us at 2.1 and 3.3 V.
 
 **The core offset on the redrawn core.** The first redraw with these changes read
 core_offset 10.84 mV at ff_hot sample 30 against 9 mV, and 8 of the 450 samples of five
