@@ -950,3 +950,14 @@ ff_hot transistors at -40, 27 and 85 C and 2.1 and 3.3 V at 0.1, 0.3, 0.5, 1 and
 the smallest VG-cut margin is then 47.88 deg (slow, 85 C, 3.3 V, 0.5 mA). At -40 C and
 3.3 V, 5 of those 90 points were not measured: the loop bench's operating point needed
 gmin stepping despite the settled nodesets, and the bench fails such a run by design.
+
+**Re-enable and supply ramp at the crossings.** The reenable and supply_ramp benches were
+run on the final core at tt, ss_cold and ff_hot transistors with -40 and 85 C and 2.1
+and 3.3 V (`signoff sim signoff/shale_rail.toml supply_ramp reenable --corner
+ff_hot,ss_cold,tt --at temp=-40,85 --at vdd=2.1,3.3`), and the same on the core before
+this round. Two cases miss the 5% peak at both: the re-enable from a charged output at
+fast, -40 C, 3.3 V (7.69% before, 7.35% now; 9.14% before and 4.47% now at 2.1 V), and
+the supply ramp with EN tied to VIN at 85 C and 2.1 V (11.82, 7.50 and 5.94% before,
+8.56, 7.23 and 5.34% now, at fast, typical and slow transistors). Their mechanisms were
+not read in this round, so they stand in signoff/pending under the crossings and have no
+row yet.
