@@ -310,3 +310,9 @@ run as above unless another run is named.
      - minor
      - Cd from 1.5 to 1.8 pF.
      - phase_margin_slow_hot 47.76 deg; phase_margin_mid_loads 48.43 deg.
+   * - 26
+     - Undershoot 154.3 mV at typical, 27 C, 2.1 V.
+     - minor
+     - None landed: three attempts missed; a larger NC bypass with its fast-start meets it.
+     - undershoot_typical_low_supply, load_step at tt, 2.1 V: 154.3 mV. Listed in
+       signoff/pending.

@@ -169,6 +169,13 @@ the end of the record, with the same load on. The worst of the other 269 runs ar
 | Enable and re-enable to within 2% of final output at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 3 | not measured |  | us |  | not measured |
 | Output peak above final after enable and re-enable at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 5 | not measured |  | % |  | not measured |
 
+The undershoot is also over 150 mV at typical transistors, 27 C and 2.1 V: it reads 154.3
+mV there against 150 mV. That case has its own row, undershoot_typical_low_supply, added
+after the run above, so the table does not show it. The figure is from `signoff sim
+signoff/shale_rail.toml load_step --corner tt --at vdd=2.1` on commit cb294b1, whose
+cells differ from those of the table in comments only. The row stands unmet in
+signoff/pending.
+
 ![Layout of ddcc_core](doc/ddcc_core_layout.png)
 
 ![Start-up at 1 mA, tt](doc/startup_tt.png)
