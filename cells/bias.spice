@@ -84,7 +84,7 @@ xfsnlp FNL PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=5 ad=3.625 as=3.625 
 xfsnls NL FASTB FNL VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsnld FNLD NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfsnlw NL FAST FNLD GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfsncp FNC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ ten units for the 2 pF bypass
+xfsncp FNC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ ten units for the 1 pF bypass and the gates on NC
 xfsncs NC FASTB FNC VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsncd FNCD NC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=14 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ten diode units
 xfsncw NC FAST FNCD GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
