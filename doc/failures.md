@@ -962,6 +962,8 @@ the supply ramp with EN tied to VIN at 85 C and 2.1 V (11.82, 7.50 and 5.94% bef
 not read in this round, so they stand in signoff/pending under the crossings and have no
 row yet.
 
+## Load step at the crossings
+
 **Undershoot at typical, 27 C, 2.1 V (undershoot_typical_low_supply).** With Cd at
 1.8 pF the load_step case at typical transistors, 27 C and 2.1 V reads 154.3 mV against
 150 mV on the extracted core (`signoff sim signoff/shale_rail.toml load_step --corner tt
