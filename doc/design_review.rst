@@ -313,6 +313,5 @@ run as above unless another run is named.
    * - 26
      - Undershoot 154.3 mV at typical, 27 C, 2.1 V.
      - minor
-     - None landed: three attempts missed; a larger NC bypass with its fast-start meets it.
-     - undershoot_typical_low_supply, load_step at tt, 2.1 V: 154.3 mV. Listed in
-       signoff/pending.
+     - None: three attempts missed; a larger NC bypass with scaled fast-start reads 147.0 mV, not landed.
+     - undershoot_typical_low_supply: 154.3 mV in the sign-off run of cfc45df; listed in signoff/pending.

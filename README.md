@@ -97,8 +97,9 @@ The core (ddcc_core) is drawn by layout/ddcc_core.py, clean in Magic and KLayout
 matched in netgen LVS by `signoff run signoff/ddcc_core.toml`, and every whole-regulator
 row below simulates its Magic extraction. The other blocks are schematics. The table was
 typed out by `tools/results_table.py` from `signoff run signoff/shale_rail.toml` on the
-netlists of commit 6fedda1 (2026-12-25, 8 cores), which ended in SIGNOFF FAIL only
-because its planted ready-gate fault was not yet listed in signoff/pending. The tt
+netlists of commit cfc45df by `.ci/run` in a fresh clone (2026-12-25, 8 cores), which
+ended in SIGNOFF OPEN. Its cells differ in one comment only from those of commit
+6fedda1, whose run the design review's figures come from. The tt
 column is the worst typical-corner value of each row. The status column is signoff's own
 wording. Its "on the schematic" refers to pass_array, divider and enable, which the run
 simulated from their netlists, while ddcc_core is its extraction in every row. The loop
@@ -143,7 +144,7 @@ the end of the record, with the same load on. The worst of the other 269 runs ar
 | Input current with enable low at 3.3 V, fast corner, 85 C | at most 2 | stated at ff_hot | 0.046297 | uA | ff_hot | met on the schematic |
 | Supply rejection at 100 kHz, 10 mA load | at least 30 | 27.39 | 21.914 | dB | ss_cold | missed (stretch) |
 | Worst undershoot over the long duty-cycled burst record, Verilog-A model | at most 80 | not measured |  | mV |  | not measured (stretch) |
-| Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 56.12 | 56.116 | deg | tt | met on the schematic |
+| Phase margin of the DDCC follower loop that holds X at Y1 - Y2 + Y3, with its compensation load | at least 45 | 56.12 | 56.117 | deg | tt | met on the schematic |
 | Beta-multiplier bias reaches 90% of its current after enable or a supply ramp, worst start case | at most 1 | 0.4649 | 1.4197 | us | ss_cold | missed |
 | Supply margin of the amplifier stacks at 2.1 V, slow corner, -40 C | at least 0 | stated at ss_cold | -160 | mV | ss_cold | missed on the schematic |
 | Verilog-A model against the transistors on load-step undershoot, same corner | at most 15 | not measured |  | % |  | not measured |
@@ -162,6 +163,7 @@ the end of the record, with the same load on. The worst of the other 269 runs ar
 | Output peak above final after EN low for 0.3, 1.5, 3, 6 and 20 us from a charged output, 0, 1 and 10 mA, worst case | at most 5 | 1.699 | 1.6986 | % | tt | met on the schematic |
 | Re-enable edge to within 2% of final output after EN low for 0.3, 1.5, 3, 6 and 20 us, 0, 1 and 10 mA, worst case | at most 3 | 1.778 | 2.583 | us | ss_cold | met on the schematic |
 | Output peak above final while VIN ramps from 0 in 10 and 1 us with EN tied to VIN, 0, 1 and 10 mA, worst case | at most 5 | 1.161 | 3.3405 | % | ff_hot | met on the schematic |
+| Undershoot for a 0 to 10 mA load step with a 100 ns edge, extracted core, typical transistors, 27 C, 2.1 V | at most 150 | 154.3 | 154.26 | mV | tt vdd=2.1 | missed on the schematic |
 | Output peak above the settled no-load level after each 10 to 0 mA release with a 100 ns edge, worst release | at most 150 | 211.4 | 287.23 | mV | ss_cold | missed on the schematic |
 | Output peak above final after the enable and the re-enable from half charge of the duty cycle | at most 5 | 1.129 | 1.1295 | % | tt | met on the schematic |
 | Output peak above the settled 1 mA level after the 10 to 1 mA release of the duty cycle | at most 150 | 124.8 | 194.99 | mV | ss_cold | missed on the schematic |
@@ -169,11 +171,8 @@ the end of the record, with the same load on. The worst of the other 269 runs ar
 | Enable and re-enable to within 2% of final output at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 3 | not measured |  | us |  | not measured |
 | Output peak above final after enable and re-enable at 0, 1 and 10 mA, worst sample of the mismatch run, every corner | at most 5 | not measured |  | % |  | not measured |
 
-The undershoot is also over 150 mV at typical transistors, 27 C and 2.1 V: it reads 154.3
-mV there against 150 mV. That case has its own row, undershoot_typical_low_supply, added
-after the run above, so the table does not show it. The figure is from `signoff sim
-signoff/shale_rail.toml load_step --corner tt --at vdd=2.1` on commit cb294b1, whose
-cells differ from those of the table in comments only. The row stands unmet in
+The undershoot is over 150 mV at typical transistors, 27 C and 2.1 V (154.3 mV,
+undershoot_typical_low_supply) as well as at ff_hot (167.4 mV); both rows stand unmet in
 signoff/pending.
 
 ![Layout of ddcc_core](doc/ddcc_core_layout.png)
